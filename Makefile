@@ -1,0 +1,68 @@
+# hemwin build
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CONFIG := signoff/hemwin.toml
+
+CELLS := hemwin_ladder hemwin_comparator hemwin_clkgen hemwin_bias
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+
+.PHONY: all netlist logic logic-check test convert signoff clean
+
+all: netlist logic
+
+# netlist leaf schematics
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $<
+	@test -s $@ && grep -q '^\.subckt $*' $@
+
+# synthesise the logic and expand it to kit cells
+logic: build/logic/hemwin_logic.spice
+
+build/logic/hemwin_logic.json: rtl/hemwin_logic.sv scripts/synth_logic.ys
+	@mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -s scripts/synth_logic.ys
+
+build/logic/hemwin_logic.spice: build/logic/hemwin_logic.json scripts/expand_logic.py
+	$(PYTHON) scripts/expand_logic.py build/logic/hemwin_logic.json $@
+
+# prove the synthesised netlist equal to the RTL
+# The kit cells are read from their Liberty functions, and the proof is a temporal
+# induction over a miter of the two designs from the reset state.
+LOGIC_CHECK := read_json build/logic/hemwin_logic.json; \
+  read_liberty -overwrite -ignore_miss_func build/logic/cells.lib; \
+  rename hemwin_logic gate; \
+  read_slang rtl/hemwin_logic.sv --top hemwin_logic; \
+  rename hemwin_logic gold; \
+  proc; flatten gate; async2sync; \
+  miter -equiv -flatten -make_assert gold gate miter; \
+  hierarchy -top miter; \
+  sat -verify -prove-asserts -set-init-zero -tempinduct -maxsteps 40 miter
+
+logic-check: build/logic/hemwin_logic.json
+	@mkdir -p build/logic_check
+	TMPDIR=/tmp yosys -q -l build/logic_check/yosys.log -p '$(LOGIC_CHECK)'
+	@grep -q 'Induction step proven: SUCCESS' build/logic_check/yosys.log
+	@echo "logic-check: synthesised netlist equals the RTL"
+
+# tests of the project's own scripts
+test:
+	$(PYTHON) -m pytest -q tests
+
+# whole converter at typical, printing its codes
+convert: all
+	signoff sim $(CONFIG) convert --corner tt --out build/signoff/convert_tt
+	$(PYTHON) benches/convert_post.py --table build/signoff/convert_tt/spec/convert/tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

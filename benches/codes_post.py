@@ -1,0 +1,200 @@
+#!/usr/bin/env python3
+"""Judge the codes of a whole-circuit run against the VFB held at each sampling instant."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import waveforms
+from waveforms import PostError, crossings
+
+VREF = 0.8
+LSB = 0.005
+CODE_MIN = -16
+CODE_MAX = 15
+ERR_BITS = ["v(err0)", "v(err1)", "v(err2)", "v(err3)", "v(err4)"]
+REQUIRED = ["time", "v(clk)", "v(pd)", "v(vfb)", "v(xdut.p1e)", "v(valid)"] + ERR_BITS
+
+SWEEP_COLUMNS = ["v(xdut.t16)", "v(vfb_src)"]
+SWEEP_SETTLE_SAMPLES = 3
+THRESHOLD_SETTLE_SAMPLES = 3
+VRN = 0.72
+
+SAMPLE_LEVEL = 0.9
+
+# ERR and VALID are read this long after the CLK fall that registers them.
+READ_DELAY = 10e-9
+# A sampling instant is registered by the first CLK fall at least this long after it.
+REGISTER_GUARD = 5e-9
+
+
+def read_table(path):
+    return waveforms.read_table(path, REQUIRED)
+
+
+def ideal_code(vfb, vref=VREF, lsb=LSB):
+    code = math.floor((vref - vfb) / lsb)
+    return max(CODE_MIN, min(CODE_MAX, code))
+
+
+def decode(bits):
+    value = sum(bit << index for index, bit in enumerate(bits))
+    return value - 32 if value >= 16 else value
+
+
+def judge(table, vref=VREF, lsb=LSB, valid_only=True):
+    """Return one record per sampling instant whose code was registered inside the run."""
+    time = table["time"]
+    supply = float(np.max(table["v(clk)"]))
+    if supply < 1.0:
+        raise PostError(f"CLK never rises above 1 V (peak {supply:.3f} V)")
+    half = supply / 2
+    clock_falls = crossings(time, table["v(clk)"], half, falling=True)
+    # Take the start of the P1E fall as the sampling instant. Once it is under way, its own
+    # charge kicks VFB through the still-closed P1 gate, which the held sample does not see.
+    samples = crossings(time, table["v(xdut.p1e)"], SAMPLE_LEVEL * supply, falling=True)
+    if len(samples) == 0:
+        raise PostError("P1E never falls")
+    records = []
+    for sample in samples:
+        later = clock_falls[clock_falls > sample + REGISTER_GUARD]
+        if len(later) == 0:
+            continue
+        read = later[0] + READ_DELAY
+        if read > time[-1]:
+            continue
+        bits = [int(np.interp(read, time, table[name]) > half) for name in ERR_BITS]
+        valid = np.interp(read, time, table["v(valid)"]) > half
+        vfb = float(np.interp(sample, time, table["v(vfb)"]))
+        records.append({
+            "sample_ns": sample * 1e9,
+            "read_ns": read * 1e9,
+            "vfb": vfb,
+            "expected": ideal_code(vfb, vref, lsb),
+            "code": decode(bits),
+            "valid": bool(valid),
+        })
+    if valid_only:
+        records = [record for record in records if record["valid"]]
+    return records
+
+
+def wake_time(table, records):
+    """PD falling to the first VALID code within 1 LSB, in ns."""
+    time = table["time"]
+    half = float(np.max(table["v(clk)"])) / 2
+    pd_falls = crossings(time, table["v(pd)"], half, falling=True)
+    if len(pd_falls) == 0:
+        raise PostError("PD never falls")
+    valid_rises = crossings(time, table["v(valid)"], half, falling=False)
+    for record in records:
+        if record["valid"] and abs(record["code"] - record["expected"]) <= 1:
+            rises = valid_rises[valid_rises <= record["read_ns"] * 1e-9]
+            appeared = rises[-1] if len(rises) else record["read_ns"] * 1e-9 - READ_DELAY
+            appeared = max(appeared, record["read_ns"] * 1e-9 - READ_DELAY)
+            return (appeared - pd_falls[0]) * 1e9
+    return None
+
+
+def tap_error(table, records):
+    """Worst deviation of the middle tap against VFB at the sampling instants, in V.
+
+    The middle tap should sit at VREF and VFB at its source's value, so any difference
+    between the two deviations is what a supply edge or a switching kick leaves behind.
+    """
+    time = table["time"]
+    worst = 0.0
+    for record in records:
+        instant = record["sample_ns"] * 1e-9
+        tap = np.interp(instant, time, table["v(xdut.t16)"])
+        vfb_source = np.interp(instant, time, table["v(vfb_src)"])
+        deviation = (tap - VREF) - (record["vfb"] - vfb_source)
+        worst = max(worst, abs(deviation))
+    return worst
+
+
+def threshold(table, records):
+    """Tap number and VFB threshold of the one comparator whose decision flips in the run."""
+    time = table["time"]
+    half = float(np.max(table["v(clk)"])) / 2
+    columns = [name for name in table if name.startswith("v(xdut.d")]
+    if not columns:
+        raise PostError("no comparator decision saved")
+    flips = []
+    for name in columns:
+        decisions = [int(np.interp(record["read_ns"] * 1e-9, time, table[name]) > half) for record in records]
+        if len(set(decisions)) > 1:
+            flips.append((name, decisions))
+    if len(flips) != 1:
+        raise PostError(f"{len(flips)} comparators change their decision, expected one")
+    name, decisions = flips[0]
+    if decisions[0] != 0 or decisions[-1] != 1:
+        raise PostError(f"{name} does not go from low to high as VFB rises")
+    first_high = decisions.index(1)
+    if any(decision == 0 for decision in decisions[first_high:]):
+        raise PostError(f"{name} flips more than once")
+    volts = 0.5 * (records[first_high - 1]["vfb"] + records[first_high]["vfb"])
+    tap = int(name[len("v(xdut.d"):-1])
+    return tap, volts
+
+
+def print_table(records):
+    print(f"{'sample/ns':>10} {'VFB/V':>9} {'expected':>8} {'code':>5} {'valid':>5}")
+    for record in records:
+        flag = "" if record["code"] == record["expected"] else "  <- error"
+        print(f"{record['sample_ns']:10.1f} {record['vfb']:9.5f} {record['expected']:8d} "
+              f"{record['code']:5d} {int(record['valid']):5d}{flag}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["convert", "ripple", "wakeup", "sweep", "threshold"])
+    parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--file", default="codes.txt")
+    parser.add_argument("--table", action="store_true", help="print every judged code")
+    args = parser.parse_args(argv)
+
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("codes_post: no run folder (give --dir or set SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        table = read_table(Path(folder) / args.file)
+        every = judge(table, valid_only=False)
+        records = [record for record in every if record["valid"]]
+        if args.bench == "threshold":
+            tap, volts = threshold(table, every[THRESHOLD_SETTLE_SAMPLES:])
+            print(f"tap = {tap}")
+            print(f"threshold_error_mv = {(volts - (VRN + tap * LSB)) * 1e3:.3f}")
+            return 0
+        if args.bench == "sweep":
+            # The sweep starts awake from the operating point, where VALID means nothing.
+            records = every[SWEEP_SETTLE_SAMPLES:]
+            if not records:
+                raise PostError("no sample after the settling samples")
+            missing = [name for name in SWEEP_COLUMNS if name not in table]
+            if missing:
+                raise PostError(f"missing columns {' '.join(missing)}")
+            print(f"tap_vfb_error_mv = {tap_error(table, records) * 1e3:.3f}")
+        if args.table:
+            print_table(every)
+        errors = sum(record["code"] != record["expected"] for record in records)
+        print(f"conversions = {len(records)}")
+        print(f"code_errors = {errors}")
+        if args.bench == "wakeup":
+            wake = wake_time(table, every)
+            if wake is None:
+                raise PostError("no VALID code within 1 LSB")
+            print(f"t_wake_ns = {wake:.1f}")
+    except PostError as error:
+        print(f"codes_post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

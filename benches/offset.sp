@@ -1,0 +1,86 @@
+comparator input-referred offset
+
+* supply and clock
+vdd vdd 0 {vdd}
+vclk clks 0 pulse(0 {vdd} 40n 1n 1n 19n 40n)
+rclk clks clk 100
+vpd pd 0 0
+
+* clock generator, phase loads of 30 more comparators (gate load estimate)
+xclk vdd 0 clk pd p1 p1b p1e p1eb p2 p2b lat latb clkl pdb hemwin_clkgen
+cload_p1 p1 0 0.2p
+cload_p1b p1b 0 0.3p
+cload_p1e p1e 0 0.8p
+cload_p1eb p1eb 0 1.0p
+cload_p2 p2 0 0.2p
+cload_p2b p2b 0 0.3p
+cload_lat lat 0 0.5p
+cload_latb latb 0 0.1p
+cload_pdb pdb 0 0.2p
+
+* bias stand-in: 30 uA into a W=10 L=1 diode gives VBN, VCMI 0.25 V and VCML 0.4 V above it
+xrtop vdd vcml 0 sky130_fd_pr__res_high_po w=1 l={(vdd - 1.15)/30u/320}
+xrml vcml vcmi 0 sky130_fd_pr__res_high_po w=1 l=15.6
+xrmi vcmi vbn 0 sky130_fd_pr__res_high_po w=1 l=26
+xbn1 vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcbn vbn 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mf=1
+xcmi vcmi 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1
+xcml vcml 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1
+
+* tap through a ladder-like source, VFB through 1 kohm
+vtap taps 0 0.8
+xrtap taps tap 0 sky130_fd_pr__res_high_po w=1 l=3.1
+xctap tap 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1
+* step VFB by 0.3 mV a cycle with 1 ns ramps in P2, from 4.2 mV below the tap
+.param vstart=-4.2m vstep=0.3m tfirst=110n
+bfbs fbs 0 v = 0.8 + vstart + vstep * (floor(max(time - tfirst, 0) / 40n) + min(1, max(time - tfirst, 0) / 1n - 40 * floor(max(time - tfirst, 0) / 40n)))
+xrfb fbs vfb 0 sky130_fd_pr__res_high_po w=1 l=3.1
+
+* comparator under test, D into a logic input
+xdut vdd 0 vfb tap vbn vcmi vcml p1 p1b p1e p1eb p2 p2b lat latb pdb d hemwin_comparator
+cload_d d 0 5f
+
+.control
+set num_threads=1
+save v(vdd) v(d) v(lat)
+tran 20p 1300n
+
+* read D after the decision on each step, the first step is sampled at 100 ns
+let half = v(vdd)[1] / 2
+let nstep = 29
+let decision = 0 * vector(nstep)
+let missing = 0
+let k = 0
+while k < nstep
+  let tread = 150n + 40n * k
+  let dk = -1
+  meas tran dk find v(d) at=$&tread
+  if dk < 0
+    let missing = missing + 1
+  end
+  if dk > half
+    let decision[k] = 1
+  end
+  let k = k + 1
+end
+print decision
+
+* take the threshold halfway across the one flip from 0 to 1
+let flips = 0
+let kflip = -1
+let k = 1
+while k < nstep
+  if decision[k] - decision[k - 1] <> 0
+    let flips = flips + 1
+    let kflip = k
+  end
+  let k = k + 1
+end
+if missing = 0 & flips = 1 & decision[0] = 0 & decision[nstep - 1] = 1
+  let offset = -4.2 + 0.3 * (kflip - 0.5)
+  echo "offset_mv = $&offset"
+else
+  echo "offset: no single flip inside the sweep (flips $&flips, missing $&missing)"
+end
+.endc
+.end

@@ -1,0 +1,26 @@
+hemwin ripple: five middle codes under a 3.125 MHz supply square wave
+
+.include $ROOT/benches/hemwin_fixture.inc
+.include $ROOT/benches/ripple_vfb.inc
+
+* supply ripple
+* The trough sits on the corner supply at 1.62 V and 50 mV below it elsewhere. Both edges
+* land 4 ns before a sampling instant (ripple_edge, see the phase sweep in the design notes).
+.param ripple_low={vdd < 1.63 ? vdd : vdd - 0.05}
+.param ripple_edge=16n
+Vsupply vdd 0 pulse({ripple_low} {ripple_low + 0.1} {ripple_edge} 2n 2n 158n 320n)
+
+* clock and power-down
+Vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 19n 40n)
+Vpd pd_src 0 pwl(0 {vdd} 30n {vdd} 31n 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(pd) v(vfb) v(xdut.p1e) v(err0) v(err1) v(err2) v(err3) v(err4) v(valid)
+tran 1n 2.84u
+wrdata codes.txt v(clk) v(pd) v(vfb) v(xdut.p1e) v(err0) v(err1) v(err2) v(err3) v(err4) v(valid)
+rusage time
+.endc
+.end

@@ -1,0 +1,90 @@
+Design notes
+============
+
+Each entry is a failure met while the first circuit was built, with its cause and the fix. Figures come
+from schematic simulations at the corner named, run with ``signoff sim`` or a scratch deck as stated.
+
+Clock generator
+---------------
+
+Power-down current of 11.8 uA at ff, 1.98 V, 85 C
+   pfet_01v8 at L = 0.15 um leaks about 1.7 uA per 40 um of width there, against 6 nA at L = 0.18 um.
+   Every pfet of the generator is drawn at L = 0.18 um, which gives 59 nA (scratch deck at ff, 1.98 V,
+   85 C). The edges at ss_cold slowed from 0.25 ns to 0.31 ns.
+
+P2 ended only 1.45 ns after LAT rose at ff_cold
+   The delay chain that ends P2 was too short at the fast corner. Its last two stages are drawn at
+   L = 1.15 um, which gives 1.67 ns at ff_cold and 3.40 ns at ss_cold (scratch deck, 0.5 pF on every
+   phase line).
+
+Bias
+----
+
+VBN took 344 ns to settle after PD fell, at tt
+   A 0.8 pF MIM sat on VBN beside about 1.2 pF of tail gates and wire. The MIM is now 0.25 pF, and VBN
+   settles in 177 ns (startup bench, tt).
+
+BIASOK rose at 1.15 V to 1.36 V during a slow supply ramp
+   Only the core current gated BIASOK, so VALID could rise about 0.4 us later while the supply was still
+   far below 1.62 V. A supply detector (a pfet diode and a half-core current through res_high_po) now
+   gates it too. Its trip is 1.50 V to 1.56 V over the corners without mismatch, with about 40 mV of
+   hysteresis (startup bench, 40 us ramp).
+
+Supply trip highest when hot
+   The detector's current sink was one W = 1 um device against the W = 2 um core diode, and the two
+   tracked differently over corners (narrow-width effect), so the trip spread from 1.47 V to 1.73 V. The
+   sink is now two units identical to the core diode, in series.
+
+Power-down current of the detector read 4 nA instead of 0.3 nA
+   The sense chain floated in power-down and was still charging when the current was read. A pfet now
+   pulls the sense node to VDD in power-down.
+
+Comparator
+----------
+
+Latch reset kick stored as offset and hysteresis, over 3.5 mV
+   LAT and P1E fell together, so the latch reset kicked the output offset storage nodes at the
+   sampling instant. The latch now also resets, and stops evaluating, while P1E is high, so the kick goes
+   into VCML. The latch evaluates from the rise of LAT to the rise of P1E, about 2.5 ns, and the SR latch
+   holds the decision for the rest of the period.
+
+Hysteresis of about 1.5 mV from the SR latch
+   The SR latch loaded the two latch outputs differently depending on D. Each latch output now drives
+   the bottom device of its NAND stack, so its load does not follow D.
+
+Systematic offset of +2 mV from the output equalizer
+   Two series switches left their middle node on one preamplifier output, and the strobe's common-mode
+   kick of about 160 mV turned that into a differential error. One symmetric switch, driven by a short
+   local pulse at the start of P1E, replaces them.
+
+No decisions at ss_cold with VCML at VDD/2
+   The strobe pulls the latch input common mode down by about 0.3 V, which switched the latch input pair
+   off. The latch needs VCML of about 1.1 V at ss_cold. The preamplifier's diode loads were also too
+   strong (outputs at 0.25 V), and are now drawn at L = 1.4 um.
+
+Logic
+-----
+
+An isolation buffer in the synthesised netlist
+   abc picked sky130_fd_sc_hd__lpflow_isobufsrc_1. The synthesis script excludes the lpflow, clock-gate,
+   probe and buffer cells.
+
+Full adders mapped as two cells
+   abc maps single-output cells only, so each adder of the ones counter became xor3 and maj3 (36
+   transistors). The script extracts the adders first and maps them to the 28-transistor fa_1.
+
+Benches
+-------
+
+The start-up deck stopped with "ambiguous output redirect"
+   ``>`` inside an ngspice control expression is read as a redirection. The decks use ``gt`` and ``lt``.
+
+Whole-circuit runs took over 20 CPU minutes for 1.3 us
+   A transient step of 0.1 ns also set the largest time step, so ngspice took at least 13,000 points, and
+   the default sparse solver spent a third of its time in factoring. The decks now ask for 1 ns, which
+   ngspice still cuts at every edge, and use KLU, which halved the analysis time of a 100 ns probe at tt.
+
+VFB read off at the sampling instant
+   The code judge read VFB where P1E crossed half the supply. By then the P1E edge had already kicked
+   VFB by up to 20 mV through the P1 gates, which were still closed. The judge now reads VFB where P1E
+   starts to fall (90 % of the supply).

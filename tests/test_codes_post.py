@@ -1,0 +1,184 @@
+import numpy as np
+import pytest
+
+import codes_post
+from codes_post import PostError
+
+VDD = 1.8
+PERIOD = 40e-9
+
+
+def synthetic_run(vfb_by_sample, codes_by_sample, valid_from, pd_fall=30e-9, p1e_lag=0.3e-9):
+    """A run sampled every 0.1 ns: sample k at 20 ns + k periods, its code registered one CLK fall later."""
+    count = len(vfb_by_sample)
+    time = np.arange(0, (count + 2) * PERIOD, 0.1e-9)
+    phase = np.mod(time, PERIOD)
+    clk = np.where((phase >= 0.5e-9) & (phase < 20.5e-9), VDD, 0.0)
+    p1e = np.where((phase >= 4e-9) & (phase < 20.5e-9 + p1e_lag), VDD, 0.0)
+    pd = np.where(time < pd_fall, VDD, 0.0)
+    sample_index = np.floor((time - 23.5e-9) / PERIOD).astype(int) + 1
+    vfb = np.array([vfb_by_sample[min(max(k, 0), count - 1)] for k in sample_index])
+    register_index = np.floor((time - 21.5e-9) / PERIOD).astype(int)
+    err = np.zeros((5, len(time)))
+    valid = np.zeros(len(time))
+    for point, k in enumerate(register_index):
+        source = k - 1
+        if 0 <= source < count:
+            word = codes_by_sample[source] & 31
+            for bit in range(5):
+                err[bit, point] = VDD * ((word >> bit) & 1)
+            valid[point] = VDD if source >= valid_from else 0.0
+    table = {"time": time, "v(clk)": clk, "v(pd)": pd, "v(vfb)": vfb, "v(xdut.p1e)": p1e, "v(valid)": valid}
+    for bit in range(5):
+        table[f"v(err{bit})"] = err[bit]
+    return table
+
+
+def centres(codes):
+    return [codes_post.VREF - (code + 0.5) * codes_post.LSB for code in codes]
+
+
+def test_ideal_code_ends_and_sign():
+    assert codes_post.ideal_code(0.7225) == 15
+    assert codes_post.ideal_code(0.8775) == -16
+    assert codes_post.ideal_code(0.7975) == 0
+    assert codes_post.ideal_code(0.8025) == -1
+    assert codes_post.ideal_code(0.60) == 15
+    assert codes_post.ideal_code(1.00) == -16
+
+
+def test_decode_twos_complement():
+    assert codes_post.decode([1, 1, 1, 1, 1]) == -1
+    assert codes_post.decode([0, 0, 0, 0, 1]) == -16
+    assert codes_post.decode([1, 1, 1, 1, 0]) == 15
+    assert codes_post.decode([0, 1, 0, 0, 0]) == 2
+
+
+def test_known_codes_all_right():
+    codes = [0, -16, 15, 3, -7, 1, -1]
+    records = codes_post.judge(synthetic_run(centres(codes), codes, valid_from=0))
+    assert [record["code"] for record in records] == codes
+    assert sum(record["code"] != record["expected"] for record in records) == 0
+
+
+def test_errors_counted_and_valid_gates():
+    codes = [0, 5, -5, 9, 9, -2]
+    wrong = [0, 6, -5, 9, -9, -2]
+    records = codes_post.judge(synthetic_run(centres(codes), wrong, valid_from=2))
+    assert len(records) == 4
+    assert sum(record["code"] != record["expected"] for record in records) == 1
+
+
+def test_register_latency_is_one_period():
+    # A stream that changes every sample is judged wrong everywhere if read one period early or late.
+    codes = [-16, 15, -15, 14, -14, 13]
+    records = codes_post.judge(synthetic_run(centres(codes), codes, valid_from=0))
+    assert [record["expected"] for record in records] == codes
+    shifted = codes[1:] + codes[:1]
+    records = codes_post.judge(synthetic_run(centres(codes), shifted, valid_from=0))
+    assert sum(record["code"] != record["expected"] for record in records) == len(codes)
+
+
+def test_vfb_read_at_sampling_instant_not_after_step():
+    codes = [4, -4, 4, -4]
+    table = synthetic_run(centres(codes), codes, valid_from=0)
+    records = codes_post.judge(table)
+    assert [round(record["vfb"], 5) for record in records] == [round(v, 5) for v in centres(codes)]
+
+
+def test_wake_time_first_code_within_one_lsb():
+    codes = [3, 3, 3, 3, 3, 3]
+    reported = [0, 9, 4, 3, 3, 3]
+    table = synthetic_run(centres(codes), reported, valid_from=1)
+    records = codes_post.judge(table, valid_only=False)
+    wake = codes_post.wake_time(table, records)
+    # sample 2 (within 1 LSB) is registered at the CLK fall of 140.5 ns; PD fell at 30 ns
+    assert wake == pytest.approx(110.5, abs=1.0)
+    table = synthetic_run(centres(codes), [3] * 6, valid_from=1)
+    records = codes_post.judge(table, valid_only=False)
+    # sample 1 is registered at 100.5 ns and VALID rises with it at 101.5 ns
+    assert codes_post.wake_time(table, records) == pytest.approx(71.5, abs=1.0)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(PostError):
+        codes_post.read_table(tmp_path / "codes.txt")
+    assert codes_post.main(["convert", "--dir", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("case", ["codes_garbled.txt", "codes_short_row.txt"])
+def test_garbled_file_fails(case):
+    from pathlib import Path
+    folder = Path(__file__).parent / "cases"
+    with pytest.raises(PostError):
+        codes_post.read_table(folder / case)
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text("time v(clk)\n0 0\n1e-9 1.8\n")
+    with pytest.raises(PostError):
+        codes_post.read_table(path)
+
+
+def test_no_sampling_edge_fails():
+    codes = [0, 0, 0]
+    table = synthetic_run(centres(codes), codes, valid_from=0)
+    table["v(xdut.p1e)"] = np.zeros_like(table["time"])
+    with pytest.raises(PostError):
+        codes_post.judge(table)
+
+
+def test_tap_error_known_answer_and_sign():
+    codes = [0, 2, -1, 1]
+    table = synthetic_run(centres(codes), codes, valid_from=0)
+    table["v(vfb_src)"] = table["v(vfb)"].copy()
+    # the tap sits 1 mV high while VFB follows its source
+    table["v(xdut.t16)"] = np.full_like(table["time"], codes_post.VREF + 1e-3)
+    records = codes_post.judge(table, valid_only=False)
+    assert codes_post.tap_error(table, records) == pytest.approx(1e-3, rel=1e-3)
+    # VFB 2 mV below its source with the tap exact reads as 2 mV, whichever moved
+    table["v(xdut.t16)"] = np.full_like(table["time"], codes_post.VREF)
+    table["v(vfb_src)"] = table["v(vfb)"] + 2e-3
+    records = codes_post.judge(table, valid_only=False)
+    assert codes_post.tap_error(table, records) == pytest.approx(2e-3, rel=1e-3)
+
+
+def threshold_run(tap, flip_after, offsets_mv):
+    vfb = [0.72 + 0.005 * tap + offset / 1000 for offset in offsets_mv]
+    table = synthetic_run(vfb, [0] * len(vfb), valid_from=0)
+    records = codes_post.judge(table, valid_only=False)
+    for name in ("v(xdut.d15)", "v(xdut.d16)"):
+        table[name] = np.zeros_like(table["time"])
+    flipping = f"v(xdut.d{tap})"
+    read_times = [record["read_ns"] * 1e-9 for record in records]
+    # the decision of sample k is held from its read time onwards
+    level = np.zeros_like(table["time"])
+    for index, when in enumerate(read_times):
+        if index >= flip_after:
+            level[table["time"] >= when - 5e-9] = VDD
+    table[flipping] = level
+    return table, codes_post.judge(table, valid_only=False)
+
+
+def test_threshold_known_answer():
+    offsets = [-1.0, -0.5, 0.0, 0.5, 1.0, 1.5]
+    table, records = threshold_run(16, 3, offsets)
+    tap, volts = codes_post.threshold(table, records)
+    assert tap == 16
+    assert (volts - 0.80) * 1e3 == pytest.approx(0.25, abs=1e-6)
+
+
+def test_threshold_falling_decision_fails():
+    offsets = [-1.0, -0.5, 0.0, 0.5]
+    table, records = threshold_run(16, 2, offsets)
+    table["v(xdut.d16)"] = VDD - table["v(xdut.d16)"]
+    with pytest.raises(PostError):
+        codes_post.threshold(table, records)
+
+
+def test_threshold_without_flip_fails():
+    offsets = [-1.0, -0.5, 0.0, 0.5]
+    table, records = threshold_run(16, 10, offsets)
+    with pytest.raises(PostError):
+        codes_post.threshold(table, records)

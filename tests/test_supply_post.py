@@ -1,0 +1,85 @@
+import numpy as np
+import pytest
+
+import supply_post
+from waveforms import PostError, window_mean
+
+VDD = 1.8
+PERIOD = 40e-9
+
+
+def run(stop=1.1e-6, pd_rise=161e-9, clock_pulses=18, supply_ua=(300.0, 1.0, 0.5), vrp_ua=0.0, vrn_ua=0.0,
+        valid_rise=None):
+    """Supply currents as the deck writes them: a source delivering current reads negative."""
+    time = np.arange(0, stop, 0.1e-9)
+    phase = np.mod(time, PERIOD)
+    clk = np.where((phase >= 0.5e-9) & (phase < 20.5e-9) & (time < clock_pulses * PERIOD), VDD, 0.0)
+    pd = np.where(time > pd_rise, VDD, 0.0)
+    active, running, stopped = supply_ua
+    drawn = np.where(time < pd_rise, active, np.where(time < clock_pulses * PERIOD, running, stopped))
+    table = {
+        "time": time,
+        "v(vdd)": np.full_like(time, VDD),
+        "v(clk)": clk,
+        "v(pd)": pd,
+        "i(vsupply)": -drawn * 1e-6,
+        "i(vvrp)": np.full_like(time, -vrp_ua * 1e-6),
+        "i(vvrn)": np.full_like(time, vrn_ua * 1e-6),
+    }
+    if valid_rise is not None:
+        table["v(valid)"] = np.where(time > valid_rise, VDD, 0.0)
+    return table
+
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 1, 11)
+    assert window_mean(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
+
+
+def test_power_down_running_and_stopped():
+    running, stopped = supply_post.power_down(run())
+    assert running == pytest.approx(1.0e-6, rel=0.02)
+    assert stopped == pytest.approx(0.5e-6, rel=0.02)
+
+
+def test_ladder_left_on_is_not_cancelled():
+    # VRP delivers 3 uA and VRN absorbs it: the signed sum would be zero.
+    running, _ = supply_post.power_down(run(vrp_ua=3.0, vrn_ua=3.0))
+    assert running == pytest.approx(4.0e-6, rel=0.02)
+
+
+@pytest.mark.parametrize("vrp, vrn", [(2.0, 0.5), (0.5, 2.0)])
+def test_larger_window_end_is_taken_either_way(vrp, vrn):
+    running, _ = supply_post.power_down(run(vrp_ua=vrp, vrn_ua=vrn))
+    assert running == pytest.approx(3.0e-6, rel=0.02)
+
+
+def test_clock_must_run_in_power_down_window():
+    with pytest.raises(PostError):
+        supply_post.power_down(run(clock_pulses=6))
+
+
+def test_pd_never_rising_fails():
+    with pytest.raises(PostError):
+        supply_post.power_down(run(pd_rise=2e-6))
+
+
+def test_active_power_known_answer():
+    table = run(stop=1.3e-6, pd_rise=2e-6, clock_pulses=100, supply_ua=(500.0, 0.0, 0.0), valid_rise=780e-9)
+    assert supply_post.active_power(table) == pytest.approx(0.9e-3, rel=0.01)
+
+
+def test_active_window_past_the_run_fails():
+    table = run(stop=1.0e-6, pd_rise=2e-6, clock_pulses=100, valid_rise=780e-9)
+    with pytest.raises(PostError):
+        supply_post.active_power(table)
+
+
+def test_missing_file_fails(tmp_path):
+    assert supply_post.main(["pd", "--dir", str(tmp_path)]) == 1
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "supply.txt"
+    path.write_text("time v(vdd) v(clk) v(pd) i(vsupply) i(vvrp) i(vvrn)\n0 1.8 0 0 nan 0 0\n1e-9 1.8 0 0 0 0 0\n")
+    assert supply_post.main(["pd", "--dir", str(tmp_path)]) == 1

@@ -1,0 +1,318 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {hemwin bias} 0 -1400 0 0 0.6 0.6 {}
+C {iopin.sym} 0 -1000 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 0 -950 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 0 -900 0 0 {name=p3 lab=PD}
+C {opin.sym} 400 -1000 0 0 {name=p4 lab=VBN}
+C {opin.sym} 400 -950 0 0 {name=p5 lab=VCMI}
+C {opin.sym} 400 -900 0 0 {name=p6 lab=VCML}
+C {opin.sym} 400 -850 0 0 {name=p7 lab=BIASOK}
+T {power-down switches} 0 -250 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1d lab=PDN}
+C {lab_pin.sym} -20 0 0 0 {name=l1g lab=PD}
+C {lab_pin.sym} 20 30 0 1 {name=l1s lab=VSS}
+C {lab_pin.sym} 20 0 0 1 {name=l1b lab=VSS}
+T {PD inverter, long L for low leakage} 60 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MP1 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 1 {name=l2s lab=VDD}
+C {lab_pin.sym} 980 0 0 0 {name=l2g lab=PD}
+C {lab_pin.sym} 1020 30 0 1 {name=l2d lab=PDN}
+C {lab_pin.sym} 1020 0 0 1 {name=l2b lab=VDD}
+T {PD inverter, long L for low leakage} 1060 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MP2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=l3s lab=VDD}
+C {lab_pin.sym} 1980 0 0 0 {name=l3g lab=PDN}
+C {lab_pin.sym} 2020 30 0 1 {name=l3d lab=PG}
+C {lab_pin.sym} 2020 0 0 1 {name=l3b lab=VDD}
+T {turns every mirror off in power-down} 2060 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=MN2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 1 {name=l4d lab=NG}
+C {lab_pin.sym} 2980 0 0 0 {name=l4g lab=PD}
+C {lab_pin.sym} 3020 30 0 1 {name=l4s lab=VSS}
+C {lab_pin.sym} 3020 0 0 1 {name=l4b lab=VSS}
+T {grounds the core gate in power-down} 3060 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 0 0 0 {name=MN3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 -30 0 1 {name=l5d lab=VBN}
+C {lab_pin.sym} 3980 0 0 0 {name=l5g lab=PD}
+C {lab_pin.sym} 4020 30 0 1 {name=l5s lab=VSS}
+C {lab_pin.sym} 4020 0 0 1 {name=l5b lab=VSS}
+T {holds VBN low in power-down} 4060 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 0 0 0 {name=MN4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 -30 0 1 {name=l6d lab=VCMI}
+C {lab_pin.sym} 4980 0 0 0 {name=l6g lab=PD}
+C {lab_pin.sym} 5020 30 0 1 {name=l6s lab=VSS}
+C {lab_pin.sym} 5020 0 0 1 {name=l6b lab=VSS}
+T {holds VCMI low in power-down} 5060 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 0 0 0 {name=MN5 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6020 -30 0 1 {name=l7d lab=ST}
+C {lab_pin.sym} 5980 0 0 0 {name=l7g lab=PD}
+C {lab_pin.sym} 6020 30 0 1 {name=l7s lab=VSS}
+C {lab_pin.sym} 6020 0 0 1 {name=l7b lab=VSS}
+T {keeps the start-up device off against MP2} 6060 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7000 0 0 0 {name=MP3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7020 -30 0 1 {name=l8s lab=VDD}
+C {lab_pin.sym} 6980 0 0 0 {name=l8g lab=PDN}
+C {lab_pin.sym} 7020 30 0 1 {name=l8d lab=Y}
+C {lab_pin.sym} 7020 0 0 1 {name=l8b lab=VDD}
+T {forces BIASOK low in power-down} 7060 -80 0 0 0.2 0.2 {}
+T {constant-gm core} 0 750 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MN10 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l10d lab=NG}
+C {lab_pin.sym} -20 1000 0 0 {name=l10g lab=NG}
+C {lab_pin.sym} 20 1030 0 1 {name=l10s lab=VSS}
+C {lab_pin.sym} 20 1000 0 1 {name=l10b lab=VSS}
+T {unit diode of the pair, L=1 for matching} 60 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MN11 L=4 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 970 0 1 {name=l11d lab=PG}
+C {lab_pin.sym} 980 1000 0 0 {name=l11g lab=NG}
+C {lab_pin.sym} 1020 1030 0 1 {name=l11s lab=NR}
+C {lab_pin.sym} 1020 1000 0 1 {name=l11b lab=VSS}
+T {four units, K=4 sets gm = 1/RS} 1060 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 1000 0 0 {name=RS W=0.69 L=36 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 970 0 1 {name=l12p lab=NR}
+C {lab_pin.sym} 2000 1030 0 1 {name=l12m lab=VSS}
+C {lab_pin.sym} 1980 1000 0 0 {name=l12b lab=VSS}
+T {about 20 kohm for 3 uA in the core} 2060 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1000 0 0 {name=MP10 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 970 0 1 {name=l13s lab=VDD}
+C {lab_pin.sym} 2980 1000 0 0 {name=l13g lab=PG}
+C {lab_pin.sym} 3020 1030 0 1 {name=l13d lab=PG}
+C {lab_pin.sym} 3020 1000 0 1 {name=l13b lab=VDD}
+T {mirror diode, L=2 for output resistance} 3060 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 1000 0 0 {name=MP11 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 970 0 1 {name=l14s lab=VDD}
+C {lab_pin.sym} 3980 1000 0 0 {name=l14g lab=PG}
+C {lab_pin.sym} 4020 1030 0 1 {name=l14d lab=NG}
+C {lab_pin.sym} 4020 1000 0 1 {name=l14b lab=VDD}
+T {1:1 copy into the unit diode} 4060 920 0 0 0.2 0.2 {}
+T {start-up} 5000 750 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 1000 0 0 {name=MP19 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 970 0 1 {name=l15s lab=VDD}
+C {lab_pin.sym} 4980 1000 0 0 {name=l15g lab=PD}
+C {lab_pin.sym} 5020 1030 0 1 {name=l15d lab=ST}
+C {lab_pin.sym} 5020 1000 0 1 {name=l15b lab=VDD}
+T {weak pull-up, L=20 keeps it well under 1 uA} 5060 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 1000 0 0 {name=MN16 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6020 970 0 1 {name=l16d lab=ST}
+C {lab_pin.sym} 5980 1000 0 0 {name=l16g lab=NG}
+C {lab_pin.sym} 6020 1030 0 1 {name=l16s lab=VSS}
+C {lab_pin.sym} 6020 1000 0 1 {name=l16b lab=VSS}
+T {senses the core, overpowers MP19 once it runs} 6060 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7000 1000 0 0 {name=MN17 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7020 970 0 1 {name=l17d lab=PG}
+C {lab_pin.sym} 6980 1000 0 0 {name=l17g lab=ST}
+C {lab_pin.sym} 7020 1030 0 1 {name=l17s lab=VSS}
+C {lab_pin.sym} 7020 1000 0 1 {name=l17b lab=VSS}
+T {kicks the mirror gate low while the core is off} 7060 920 0 0 0.2 0.2 {}
+T {VBN} 0 1750 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MP12 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l20s lab=VDD}
+C {lab_pin.sym} -20 2000 0 0 {name=l20g lab=PG}
+C {lab_pin.sym} 20 2030 0 1 {name=l20d lab=VBN}
+C {lab_pin.sym} 20 2000 0 1 {name=l20b lab=VDD}
+T {3 uA copy of the core} 60 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2000 0 0 {name=MN12 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1970 0 1 {name=l21d lab=VBN}
+C {lab_pin.sym} 980 2000 0 0 {name=l21g lab=VBN}
+C {lab_pin.sym} 1020 2030 0 1 {name=l21s lab=VSS}
+C {lab_pin.sym} 1020 2000 0 1 {name=l21b lab=VSS}
+T {agreed VBN diode, a quarter of each W=4 L=1 tail} 1060 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2000 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1970 0 1 {name=l22a lab=VBN}
+C {lab_pin.sym} 2000 2030 0 1 {name=l22b lab=VSS}
+T {0.25 pF, small because the tails already give 1 pF and VBN must settle fast} 2060 1920 0 0 0.2 0.2 {}
+T {VCMI replica} 3000 1750 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2000 0 0 {name=MP13 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1970 0 1 {name=l23s lab=VDD}
+C {lab_pin.sym} 2980 2000 0 0 {name=l23g lab=PG}
+C {lab_pin.sym} 3020 2030 0 1 {name=l23d lab=VCMI}
+C {lab_pin.sym} 3020 2000 0 1 {name=l23b lab=VDD}
+T {first of two 3 uA copies} 3060 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 2000 0 0 {name=MP14 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 1970 0 1 {name=l24s lab=VDD}
+C {lab_pin.sym} 3980 2000 0 0 {name=l24g lab=PG}
+C {lab_pin.sym} 4020 2030 0 1 {name=l24d lab=VCMI}
+C {lab_pin.sym} 4020 2000 0 1 {name=l24b lab=VDD}
+T {second copy, 6 uA as in one input device} 4060 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 2000 0 0 {name=MN13 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 1970 0 1 {name=l25d lab=VCMI}
+C {lab_pin.sym} 4980 2000 0 0 {name=l25g lab=VCMI}
+C {lab_pin.sym} 5020 2030 0 1 {name=l25s lab=VS}
+C {lab_pin.sym} 5020 2000 0 1 {name=l25b lab=VSS}
+T {replica of one input device, gives its VGS at 6 uA} 5060 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 6000 2000 0 0 {name=RC W=0.69 L=92 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6000 1970 0 1 {name=l26p lab=VR}
+C {lab_pin.sym} 6000 2030 0 1 {name=l26m lab=VSS}
+C {lab_pin.sym} 5980 2000 0 0 {name=l26b lab=VSS}
+T {55 kohm stands in for the tail, its drop tracks the tail VDSAT} 6060 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7000 2000 0 0 {name=C2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 7000 1970 0 1 {name=l27a lab=VCMI}
+C {lab_pin.sym} 7000 2030 0 1 {name=l27b lab=VSS}
+T {3.2 pF against the P1E switch kicks} 7060 1920 0 0 0.2 0.2 {}
+T {BIASOK detector} 4000 2750 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 3000 0 0 {name=MP16 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 2970 0 1 {name=l34s lab=VDD}
+C {lab_pin.sym} 3980 3000 0 0 {name=l34g lab=PG}
+C {lab_pin.sym} 4020 3030 0 1 {name=l34d lab=X}
+C {lab_pin.sym} 4020 3000 0 1 {name=l34b lab=VDD}
+T {6 uA copy, twice the core} 4060 2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5000 3000 0 0 {name=ROK W=0.35 L=196 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5000 2970 0 1 {name=l35p lab=X}
+C {lab_pin.sym} 5000 3030 0 1 {name=l35m lab=VSS}
+C {lab_pin.sym} 4980 3000 0 0 {name=l35b lab=VSS}
+T {183 kohm, X reaches the MN14 threshold at half current} 5060 2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 3000 0 0 {name=MN14 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6020 2970 0 1 {name=l36d lab=YS}
+C {lab_pin.sym} 5980 3000 0 0 {name=l36g lab=X}
+C {lab_pin.sym} 6020 3030 0 1 {name=l36s lab=VSS}
+C {lab_pin.sym} 6020 3000 0 1 {name=l36b lab=VSS}
+T {threshold detector} 6060 2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7000 3000 0 0 {name=MP17 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7020 2970 0 1 {name=l37s lab=VDD}
+C {lab_pin.sym} 6980 3000 0 0 {name=l37g lab=PG}
+C {lab_pin.sym} 7020 3030 0 1 {name=l37d lab=Y}
+C {lab_pin.sym} 7020 3000 0 1 {name=l37b lab=VDD}
+T {0.2 uA load, one sixteenth of the core} 7060 2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 3000 0 0 {name=MN15 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8020 2970 0 1 {name=l38d lab=BIASOK}
+C {lab_pin.sym} 7980 3000 0 0 {name=l38g lab=Y}
+C {lab_pin.sym} 8020 3030 0 1 {name=l38s lab=VSS}
+C {lab_pin.sym} 8020 3000 0 1 {name=l38b lab=VSS}
+T {output inverter, drives the logic reset} 8060 2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9000 3000 0 0 {name=MP18 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9020 2970 0 1 {name=l39s lab=VDD}
+C {lab_pin.sym} 8980 3000 0 0 {name=l39g lab=Y}
+C {lab_pin.sym} 9020 3030 0 1 {name=l39d lab=BIASOK}
+C {lab_pin.sym} 9020 3000 0 1 {name=l39b lab=VDD}
+T {output inverter} 9060 2920 0 0 0.2 0.2 {}
+T {supply level detector} 0 3750 0 0 0.4 0.4 {}
+T {The trip is VSG of MP20 plus the RD1 and RD2 drop at half the core current, near 1.5 V. A stacked nfet and pfet threshold alone is above 1.6 V at ss and -40 C, so the resistor drop takes the place of the nfet.} 0 3820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4000 0 0 {name=MP20 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3970 0 1 {name=lmp20a lab=VDD}
+C {lab_pin.sym} -20 4000 0 0 {name=lmp20g lab=SA}
+C {lab_pin.sym} 20 4030 0 1 {name=lmp20c lab=SA}
+C {lab_pin.sym} 20 4000 0 1 {name=lmp20b lab=VDD}
+T {sense diode, its VSG is the part of the trip that falls with temperature, 16 um2 for matching} 60 3920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 4000 0 0 {name=RD1 W=0.35 L=260 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 3970 0 1 {name=lrd1p lab=SA}
+C {lab_pin.sym} 1000 4030 0 1 {name=lrd1m lab=SH}
+C {lab_pin.sym} 980 4000 0 0 {name=lrd1b lab=VSS}
+T {278 kohm, half the core current here adds the part that rises with temperature} 1060 3920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 4000 0 0 {name=RD2 W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 3970 0 1 {name=lrd2p lab=SH}
+C {lab_pin.sym} 2000 4030 0 1 {name=lrd2m lab=SL}
+C {lab_pin.sym} 1980 4000 0 0 {name=lrd2b lab=VSS}
+T {33 kohm, shorted while the supply is good, about 30 mV of hysteresis} 2060 3920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 4000 0 0 {name=MN20 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 3970 0 1 {name=lmn20a lab=SL}
+C {lab_pin.sym} 2980 4000 0 0 {name=lmn20g lab=PDN}
+C {lab_pin.sym} 3020 4030 0 1 {name=lmn20c lab=VSS}
+C {lab_pin.sym} 3020 4000 0 1 {name=lmn20b lab=VSS}
+T {opens the sense chain in power-down} 3060 3920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 4000 0 0 {name=MN21 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 3970 0 1 {name=lmn21a lab=SH}
+C {lab_pin.sym} 3980 4000 0 0 {name=lmn21g lab=SOK}
+C {lab_pin.sym} 4020 4030 0 1 {name=lmn21c lab=SL}
+C {lab_pin.sym} 4020 4000 0 1 {name=lmn21b lab=VSS}
+T {shorts RD2 while SOK is high, so the supply must fall further to clear it} 4060 3920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 4000 0 0 {name=MP21 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 3970 0 1 {name=lmp21a lab=VDD}
+C {lab_pin.sym} 4980 4000 0 0 {name=lmp21g lab=SA}
+C {lab_pin.sym} 5020 4030 0 1 {name=lmp21c lab=SOK}
+C {lab_pin.sym} 5020 4000 0 1 {name=lmp21b lab=VDD}
+T {copies the chain current onto SOK, same as MP20} 5060 3920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 4000 0 0 {name=MN22 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6020 3970 0 1 {name=lmn22a lab=SOK}
+C {lab_pin.sym} 5980 4000 0 0 {name=lmn22g lab=NG}
+C {lab_pin.sym} 6020 4030 0 1 {name=lmn22c lab=SK}
+C {lab_pin.sym} 6020 4000 0 1 {name=lmn22b lab=VSS}
+T {with MN25, two MN10 units in series sink half the core current} 6060 3920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7000 4000 0 0 {name=MN23 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7020 3970 0 1 {name=lmn23a lab=SOK}
+C {lab_pin.sym} 6980 4000 0 0 {name=lmn23g lab=PD}
+C {lab_pin.sym} 7020 4030 0 1 {name=lmn23c lab=VSS}
+C {lab_pin.sym} 7020 4000 0 1 {name=lmn23b lab=VSS}
+T {holds SOK low in power-down} 7060 3920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 4000 0 0 {name=MN24 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8020 3970 0 1 {name=lmn24a lab=Y}
+C {lab_pin.sym} 7980 4000 0 0 {name=lmn24g lab=SOK}
+C {lab_pin.sym} 8020 4030 0 1 {name=lmn24c lab=YS}
+C {lab_pin.sym} 8020 4000 0 1 {name=lmn24b lab=VSS}
+T {in series with MN14, so BIASOK also needs SOK} 8060 3920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9000 4000 0 0 {name=MN25 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 9020 3970 0 1 {name=lmn25a lab=SK}
+C {lab_pin.sym} 8980 4000 0 0 {name=lmn25g lab=NG}
+C {lab_pin.sym} 9020 4030 0 1 {name=lmn25c lab=VSS}
+C {lab_pin.sym} 9020 4000 0 1 {name=lmn25b lab=VSS}
+T {second unit of the half-current sink} 9060 3920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 10000 4000 0 0 {name=MP22 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10020 3970 0 1 {name=lmp22a lab=VDD}
+C {lab_pin.sym} 9980 4000 0 0 {name=lmp22g lab=PDN}
+C {lab_pin.sym} 10020 4030 0 1 {name=lmp22c lab=SA}
+C {lab_pin.sym} 10020 4000 0 1 {name=lmp22b lab=VDD}
+T {precharges SA to VDD in power-down, keeps MP21 off and the chain quiet} 10060 3920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 6000 2300 0 0 {name=MN34 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 6020 2270 0 1 {name=lmn34a lab=VS}
+C {lab_pin.sym} 5980 2300 0 0 {name=lmn34b lab=VS}
+C {lab_pin.sym} 6020 2330 0 1 {name=lmn34c lab=VR}
+C {lab_pin.sym} 6020 2300 0 1 {name=lmn34d lab=VSS}
+T {native diode, about 50 mV that falls with temperature, flattens the drift of VCMI - VGS} 6060 2220 0 0 0.2 0.2 {}
+T {VCML replica} 0 4750 0 0 0.4 0.4 {}
+T {VCML is the VGS of three VBN diode units at 9 uA plus the RL drop, so it follows VBN and the latch input threshold and needs no amplifier.} 0 4820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 5000 0 0 {name=MP30 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4970 0 1 {name=lmp30a lab=VDD}
+C {lab_pin.sym} -20 5000 0 0 {name=lmp30b lab=PG}
+C {lab_pin.sym} 20 5030 0 1 {name=lmp30c lab=VCML}
+C {lab_pin.sym} 20 5000 0 1 {name=lmp30d lab=VDD}
+T {3 uA copy of the core, first of three} 60 4920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 5000 0 0 {name=MP31 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 4970 0 1 {name=lmp31a lab=VDD}
+C {lab_pin.sym} 980 5000 0 0 {name=lmp31b lab=PG}
+C {lab_pin.sym} 1020 5030 0 1 {name=lmp31c lab=VCML}
+C {lab_pin.sym} 1020 5000 0 1 {name=lmp31d lab=VDD}
+T {second 3 uA copy} 1060 4920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 5000 0 0 {name=MP32 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 4970 0 1 {name=lmp32a lab=VDD}
+C {lab_pin.sym} 1980 5000 0 0 {name=lmp32b lab=PG}
+C {lab_pin.sym} 2020 5030 0 1 {name=lmp32c lab=VCML}
+C {lab_pin.sym} 2020 5000 0 1 {name=lmp32d lab=VDD}
+T {third 3 uA copy, 9 uA in all keeps VCML near 50 kohm} 2060 4920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 5000 0 0 {name=RL W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 4970 0 1 {name=lrlp lab=VCML}
+C {lab_pin.sym} 3000 5030 0 1 {name=lrlm lab=NL}
+C {lab_pin.sym} 2980 5000 0 0 {name=lrlb lab=VSS}
+T {48 kohm, 0.43 V at 9 uA lifts VCML 0.35 to 0.5 V over VBN} 3060 4920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 5000 0 0 {name=MN30 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 4970 0 1 {name=lmn30a lab=NL}
+C {lab_pin.sym} 3980 5000 0 0 {name=lmn30b lab=NL}
+C {lab_pin.sym} 4020 5030 0 1 {name=lmn30c lab=VSS}
+C {lab_pin.sym} 4020 5000 0 1 {name=lmn30d lab=VSS}
+T {VBN diode unit, same density as MN12} 4060 4920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 5000 0 0 {name=MN31 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 4970 0 1 {name=lmn31a lab=NL}
+C {lab_pin.sym} 4980 5000 0 0 {name=lmn31b lab=NL}
+C {lab_pin.sym} 5020 5030 0 1 {name=lmn31c lab=VSS}
+C {lab_pin.sym} 5020 5000 0 1 {name=lmn31d lab=VSS}
+T {second unit} 5060 4920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 5000 0 0 {name=MN32 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6020 4970 0 1 {name=lmn32a lab=NL}
+C {lab_pin.sym} 5980 5000 0 0 {name=lmn32b lab=NL}
+C {lab_pin.sym} 6020 5030 0 1 {name=lmn32c lab=VSS}
+C {lab_pin.sym} 6020 5000 0 1 {name=lmn32d lab=VSS}
+T {third unit} 6060 4920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7000 5000 0 0 {name=MN33 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7020 4970 0 1 {name=lmn33a lab=VCML}
+C {lab_pin.sym} 6980 5000 0 0 {name=lmn33b lab=PD}
+C {lab_pin.sym} 7020 5030 0 1 {name=lmn33c lab=VSS}
+C {lab_pin.sym} 7020 5000 0 1 {name=lmn33d lab=VSS}
+T {holds VCML low in power-down} 7060 4920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8000 5000 0 0 {name=C3 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {lab_pin.sym} 8000 4970 0 1 {name=l33a lab=VCML}
+C {lab_pin.sym} 8000 5030 0 1 {name=l33b lab=VSS}
+T {3.2 pF against the P1E switch kicks} 8060 4920 0 0 0.2 0.2 {}

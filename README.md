@@ -1,0 +1,63 @@
+# hemwin
+
+hemwin is a 5-bit windowed flash ADC hard macro for the digital voltage loop of a buck converter, built
+from SKY130 1.8 V devices. Every 40 ns (25 MS/s) it compares the feedback voltage VFB with 31 ladder taps
+spaced 5 mV apart between VRN (0.72 V) and VRP (0.88 V), and returns the error VREF − VFB as a signed 5-bit
+code, ERR = floor((0.8 V − VFB) / 5 mV), clipped to −16 and +15. Each comparator samples VFB on a
+capacitor against a replica branch that holds its tap on an equal capacitor, so clock feed-through and
+supply steps arrive as common mode, and auto-zeroes its preamplifier by output offset storage.
+
+```
+ VRP ─┬────────────┐                          VFB ──────────────┐
+     MIM  hemwin_ladder: 32 × res_high_po,                       │
+ VRN ─┴── MIM on every tap, PD switch   ┌────────────────────────▼───────┐
+                             T[31:1]  ─►  hemwin_array: 31 × comparator  ├─ D[31:1] ─► hemwin_logic ─► ERR[4:0], VALID
+                                        └──▲────────────▲─────────────────┘               ▲   ▲
+ CLK ─► hemwin_clkgen (PD-gated, non-overlapping) ─ LAT, P2, P1E, P1 (+ complements) ─────┘   │ CLKL
+ PD ──► hemwin_bias (constant-gm, start-up) ─ VBN, VCMI, VCML ──┘           BIASOK ───────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+You need the SKY130 kit (sky130A under `$PDK_ROOT`), xschem, Yosys, ngspice, Python 3 with NumPy and
+pytest, and `signoff`, the sign-off command installed on this machine. `signoff` judges every row of the
+specification from the benches in `benches/`. Only a run whose last line reads SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+Run the converter at the typical corner and print its codes:
+
+```
+make convert
+```
+
+Run the tests of the project's own scripts:
+
+```
+make test
+```
+
+`make all` netlists the leaf schematics into `build/xschem/` and synthesises the logic into
+`build/logic/hemwin_logic.spice`, a netlist of the kit's standard cells that the whole-circuit decks
+simulate as transistors. `make signoff` runs the full sign-off, which CI runs on every change
+(`.ci/run`).
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf schematics: hemwin_ladder, hemwin_comparator, hemwin_clkgen, hemwin_bias |
+| spice/ | hemwin_array (31 comparators) and hemwin (top level), hand-written |
+| rtl/ | hemwin_logic, the sequencer, ones counter and output register |
+| scripts/ | logic synthesis and expansion, and the generators of the ladder and comparator schematics |
+| benches/ | one ngspice deck per row, the whole-circuit fixture, stimulus and post scripts |
+| signoff/ | the specification's limits, hemwin.toml and the pending list |
+| tests/ | tests of the project's scripts, with their inputs in tests/cases/ |
+| doc/ | design review table and design notes |
+
+The ladder and comparator schematics are typed out by `scripts/gen_ladder.py` and
+`scripts/gen_comparator.py` from their device tables; the other two schematics, the array and the top
+level are hand-written.
