@@ -9,7 +9,7 @@ CONFIG := signoff/hemwin.toml
 CELLS := hemwin_ladder hemwin_comparator hemwin_clkgen hemwin_bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist logic logic-check test convert signoff clean
+.PHONY: all netlist logic logic-check test convert signoff clean ripple-sweep thresholds ladder-corners comparator-op
 
 all: netlist logic
 
@@ -59,10 +59,25 @@ test:
 # whole converter at typical, printing its codes
 convert: all
 	signoff sim $(CONFIG) convert --corner tt --out build/signoff/convert_tt
-	$(PYTHON) benches/convert_post.py --table build/signoff/convert_tt/spec/convert/tt
+	$(PYTHON) benches/codes_post.py convert --table --dir build/signoff/convert_tt/spec/convert/tt
 
 signoff: all
 	signoff run $(CONFIG)
+
+# runs outside CI, recorded in doc/design_notes.rst
+RIPPLE_EDGES := $(shell seq -s, 0 2 38 | sed 's/[0-9]*/&e-9/g')
+
+ripple-sweep: all
+	signoff sim $(CONFIG) ripple_sweep --corner tt --at ripple_edge=$(RIPPLE_EDGES) --out build/signoff/ripple_sweep
+
+thresholds: all
+	signoff sim $(CONFIG) thresholds --corner tt --at threshold_tap=1,8,16,24,31 --out build/signoff/thresholds
+
+ladder-corners: all
+	signoff sim $(CONFIG) ladder --corner ss_cold,ff_cold,tt --out build/signoff/ladder
+
+comparator-op: all
+	signoff sim $(CONFIG) comparator_op --corner ss_hot,ss_cold --schematic --out build/signoff/comparator_op
 
 clean:
 	rm -rf build

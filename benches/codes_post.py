@@ -24,8 +24,6 @@ SWEEP_SETTLE_SAMPLES = 3
 THRESHOLD_SETTLE_SAMPLES = 3
 VRN = 0.72
 
-SAMPLE_LEVEL = 0.9
-
 # ERR and VALID are read this long after the CLK fall that registers them.
 READ_DELAY = 10e-9
 # A sampling instant is registered by the first CLK fall at least this long after it.
@@ -54,9 +52,7 @@ def judge(table, vref=VREF, lsb=LSB, valid_only=True):
         raise PostError(f"CLK never rises above 1 V (peak {supply:.3f} V)")
     half = supply / 2
     clock_falls = crossings(time, table["v(clk)"], half, falling=True)
-    # Take the start of the P1E fall as the sampling instant. Once it is under way, its own
-    # charge kicks VFB through the still-closed P1 gate, which the held sample does not see.
-    samples = crossings(time, table["v(xdut.p1e)"], SAMPLE_LEVEL * supply, falling=True)
+    samples = crossings(time, table["v(xdut.p1e)"], half, falling=True)
     if len(samples) == 0:
         raise PostError("P1E never falls")
     records = []
@@ -69,7 +65,12 @@ def judge(table, vref=VREF, lsb=LSB, valid_only=True):
             continue
         bits = [int(np.interp(read, time, table[name]) > half) for name in ERR_BITS]
         valid = np.interp(read, time, table["v(valid)"]) > half
-        vfb = float(np.interp(sample, time, table["v(vfb)"]))
+        # Read VFB at the CLK fall that starts the sampling edge. The phase edges that follow
+        # kick VFB through the converter's own gates, and that kick is the converter's error.
+        edges = clock_falls[clock_falls <= sample]
+        if len(edges) == 0:
+            continue
+        vfb = float(np.interp(edges[-1], time, table["v(vfb)"]))
         records.append({
             "sample_ns": sample * 1e9,
             "read_ns": read * 1e9,

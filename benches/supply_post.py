@@ -56,6 +56,19 @@ def power_down(table):
     return running, stopped
 
 
+def sr_latch_difference(table, instant):
+    """Smallest difference between the two outputs of any comparator's SR latch, in V."""
+    time = table["time"]
+    differences = []
+    for tap in range(1, 32):
+        names = (f"v(xdut.d{tap})", f"v(xdut.xarray.xcmp{tap}.db)")
+        if not all(name in table for name in names):
+            raise PostError(f"SR latch outputs of comparator {tap} were not saved")
+        levels = [np.interp(instant, time, table[name]) for name in names]
+        differences.append(abs(levels[0] - levels[1]))
+    return min(differences)
+
+
 def active_power(table):
     time = table["time"]
     half = float(np.max(table["v(vdd)"])) / 2
@@ -89,6 +102,8 @@ def main(argv=None):
             running, stopped = power_down(table)
             print(f"i_pd_ua = {running * 1e6:.4f}")
             print(f"i_pd_clk_stopped_ua = {stopped * 1e6:.4f}")
+            rises = crossings(table["time"], table["v(pd)"], float(np.max(table["v(vdd)"])) / 2, False)
+            print(f"sr_min_difference_v = {sr_latch_difference(table, rises[0] + PD_SETTLE):.4f}")
         else:
             print(f"p_active_mw = {active_power(table) * 1e3:.4f}")
     except PostError as error:

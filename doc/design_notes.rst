@@ -85,6 +85,7 @@ Whole-circuit runs took over 20 CPU minutes for 1.3 us
    ngspice still cuts at every edge, and use KLU, which halved the analysis time of a 100 ns probe at tt.
 
 VFB read off at the sampling instant
-   The code judge read VFB where P1E crossed half the supply. By then the P1E edge had already kicked
-   VFB by up to 20 mV through the P1 gates, which were still closed. The judge now reads VFB where P1E
-   starts to fall (90 % of the supply).
+   The code judge read VFB where P1E crossed half the supply. By then the phase edges had already kicked
+   VFB by up to 30 mV through the P1 gates, which were still closed, so correct codes were judged wrong.
+   The judge now reads VFB at the CLK fall that starts the sampling edge, so the kick counts as the
+   converter's own error.

@@ -19,7 +19,7 @@ PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "VFB"), ("ipin", "TAP"), (
 N, NL, P, PL = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"
 
 # sizes shared by several devices
-S = dict(cs=6.5, cos=8.5, lw=0.84, pw=0.84, pl=1.4, lin_w=6, lin_l=1, ccn=1, ccp=2, eqd_l=2)
+S = dict(cs=6.5, cos=7, lw=0.84, pw=0.84, pl=1.4, lin_w=6, lin_l=1, ccn=2, ccp=2, eqd_l=2)
 
 def tg(prefix, a, b, gn, gp, w, why):
     return [(f"MN{prefix}", NL, a, gn, b, "VSS", w, 0.15, why),
@@ -53,10 +53,10 @@ GROUPS = [
         ("MD4", P, "DL2", "DL1", "VDD", "VDD", 0.42, S["eqd_l"], "long channel sets the pulse"),
         ("MD5", N, "EQ", "P1EB", "VSS", "VSS", 0.42, 0.15, "pulse NOR, minimum, drives one gate"),
         ("MD6", N, "EQ", "DL2", "VSS", "VSS", 0.42, 0.15, "pulse NOR, ends the pulse after two delays"),
-        ("MD7", P, "EQN", "P1EB", "VDD", "VDD", 0.84, 0.15, "pulse NOR, series pull-up at twice the width"),
-        ("MD8", P, "EQ", "DL2", "EQN", "VDD", 0.84, 0.15, "pulse NOR, series pull-up at twice the width")]),
+        ("MD7", P, "EQN", "P1EB", "VDD", "VDD", 0.84, 0.18, "pulse NOR, series pull-up at twice the width, L=0.18 holds VDD in power-down with little leakage"),
+        ("MD8", P, "EQ", "DL2", "EQN", "VDD", 0.84, 0.18, "pulse NOR, series pull-up, L=0.18 against leakage")]),
     ("offset storage", [
-        ("COSA", "cap", "LA", "OUTA", S["cos"], S["cos"], "about 150 fF against the latch input capacitance"),
+        ("COSA", "cap", "LA", "OUTA", S["cos"], S["cos"], "about 100 fF, sets the auto-zero time constant with the gain, so the stored offset settles within P1E"),
         ("COSB", "cap", "LB", "OUTB", S["cos"], S["cos"], "equal to COSA")]
         + tg("Z3", "LA", "VCML", "P1E", "P1EB", S["lw"], "balanced low Vt gate, released by P1E with the inputs")
         + [("MNZ3D", NL, "LA", "P1EB", "LA", "VSS", 0.42, 0.15, "half-width dummy"),
@@ -69,8 +69,8 @@ GROUPS = [
         ("ML2", N, "XB", "LB", "LT", "VSS", S["lin_w"], S["lin_l"], "equal to ML1"),
         ("ML0", N, "LT", "LAT", "LS", "VSS", 4, 0.15, "strobe, wide for a fast start"),
         ("ML7", N, "LS", "P1EB", "VSS", "VSS", 4, 0.15, "ends the evaluation when P1E rises"),
-        ("ML3", NL, "OA", "OB", "XA", "VSS", S["ccn"], 0.15, "low Vt, regenerates at 1.62 V and -40 C"),
-        ("ML4", NL, "OB", "OA", "XB", "VSS", S["ccn"], 0.15, "equal to ML3"),
+        ("ML3", NL, "OA", "OB", "XA", "VSS", S["ccn"], 0.3, "low Vt, regenerates at 1.62 V and -40 C, four times the minimum area for its share of the offset"),
+        ("ML4", NL, "OB", "OA", "XB", "VSS", S["ccn"], 0.3, "equal to ML3"),
         ("ML5", PL, "OA", "OB", "VDD", "VDD", S["ccp"], 0.35, "low Vt, balances the n side for tau_r"),
         ("ML6", PL, "OB", "OA", "VDD", "VDD", S["ccp"], 0.35, "equal to ML5"),
         ("MR1", PL, "OA", "LAT", "VDD", "VDD", 0.42, 0.35, "reset to VDD while LAT is low"),
@@ -84,14 +84,14 @@ GROUPS = [
     ("decision hold", [
         ("MS1", N, "SM1", "OA", "VSS", "VSS", 0.84, 0.15, "set NAND, OA low means VFB above TAP, at the stack foot so its load does not follow D"),
         ("MS2", N, "D", "DB", "SM1", "VSS", 0.84, 0.15, "set NAND"),
-        ("MS3", P, "D", "OA", "VDD", "VDD", 0.84, 0.15, "set NAND"),
-        ("MS4", P, "D", "DB", "VDD", "VDD", 0.84, 0.15, "set NAND"),
+        ("MS3", P, "D", "OA", "VDD", "VDD", 0.84, 0.18, "set NAND, L=0.18 because the short pfet leaks with VDD across it in power-down"),
+        ("MS4", P, "D", "DB", "VDD", "VDD", 0.84, 0.18, "set NAND"),
         ("MS5", N, "SM2", "OB", "VSS", "VSS", 0.84, 0.15, "reset NAND, loads OB exactly as MS1 loads OA"),
         ("MS6", N, "SM3", "D", "SM2", "VSS", 0.84, 0.15, "reset NAND"),
         ("MS7", N, "DB", "PDB", "SM3", "VSS", 0.84, 0.15, "PDB low holds DB high and D low"),
-        ("MS8", P, "DB", "OB", "VDD", "VDD", 0.84, 0.15, "reset NAND"),
-        ("MS9", P, "DB", "D", "VDD", "VDD", 0.84, 0.15, "reset NAND"),
-        ("MS10", P, "DB", "PDB", "VDD", "VDD", 0.84, 0.15, "reset NAND")]),
+        ("MS8", P, "DB", "OB", "VDD", "VDD", 0.84, 0.18, "reset NAND"),
+        ("MS9", P, "DB", "D", "VDD", "VDD", 0.84, 0.18, "reset NAND"),
+        ("MS10", P, "DB", "PDB", "VDD", "VDD", 0.84, 0.18, "reset NAND")]),
 ]
 
 def fet_lines(x, y, dev, out):

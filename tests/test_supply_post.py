@@ -83,3 +83,27 @@ def test_garbled_file_fails(tmp_path):
     path = tmp_path / "supply.txt"
     path.write_text("time v(vdd) v(clk) v(pd) i(vsupply) i(vvrp) i(vvrn)\n0 1.8 0 0 nan 0 0\n1e-9 1.8 0 0 0 0 0\n")
     assert supply_post.main(["pd", "--dir", str(tmp_path)]) == 1
+
+
+def with_sr_latches(table, balanced_tap=None):
+    for tap in range(1, 32):
+        table[f"v(xdut.d{tap})"] = np.zeros_like(table["time"])
+        table[f"v(xdut.xarray.xcmp{tap}.db)"] = np.full_like(table["time"], VDD)
+    if balanced_tap is not None:
+        table[f"v(xdut.d{balanced_tap})"][:] = 0.8
+        table[f"v(xdut.xarray.xcmp{balanced_tap}.db)"][:] = 1.0
+    return table
+
+
+def test_sr_latch_difference_finds_the_balanced_latch():
+    table = with_sr_latches(run())
+    assert supply_post.sr_latch_difference(table, 400e-9) == pytest.approx(VDD)
+    table = with_sr_latches(run(), balanced_tap=17)
+    assert supply_post.sr_latch_difference(table, 400e-9) == pytest.approx(0.2)
+
+
+def test_sr_latch_missing_column_fails():
+    table = with_sr_latches(run())
+    del table["v(xdut.xarray.xcmp5.db)"]
+    with pytest.raises(PostError):
+        supply_post.sr_latch_difference(table, 400e-9)

@@ -62,35 +62,48 @@ C {lab_pin.sym} 7020 30 0 1 {name=l8d lab=Y}
 C {lab_pin.sym} 7020 0 0 1 {name=l8b lab=VDD}
 T {forces BIASOK low in power-down} 7060 -80 0 0 0.2 0.2 {}
 T {constant-gm core} 0 750 0 0 0.4 0.4 {}
+T {Core devices are large because each mV of offset in MN10, MP10 or MP11 moves the BIASOK trip by 9 to 15 mV.} 0 820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MN10 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l10d lab=NG}
 C {lab_pin.sym} -20 1000 0 0 {name=l10g lab=NG}
 C {lab_pin.sym} 20 1030 0 1 {name=l10s lab=VSS}
 C {lab_pin.sym} 20 1000 0 1 {name=l10b lab=VSS}
-T {unit diode of the pair, L=1 for matching} 60 920 0 0 0.2 0.2 {}
+T {unit diode, 32 um2 because its offset moves the BIASOK trip twice, through the core and the sink} 60 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MN11 L=4 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 1 {name=l11d lab=PG}
 C {lab_pin.sym} 980 1000 0 0 {name=l11g lab=NG}
 C {lab_pin.sym} 1020 1030 0 1 {name=l11s lab=NR}
 C {lab_pin.sym} 1020 1000 0 1 {name=l11b lab=VSS}
-T {four units, K=4 sets gm = 1/RS} 1060 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 1000 0 0 {name=RS W=0.69 L=36 model=res_high_po spiceprefix=X mult=1}
+T {four MN10 units, K=4 sets gm = 1/RS} 1060 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 1000 0 0 {name=RS W=0.69 L=39 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 970 0 1 {name=l12p lab=NR}
 C {lab_pin.sym} 2000 1030 0 1 {name=l12m lab=VSS}
 C {lab_pin.sym} 1980 1000 0 0 {name=l12b lab=VSS}
-T {about 20 kohm for 3 uA in the core} 2060 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1000 0 0 {name=MP10 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {about 19 kohm for 3 uA in the core} 2060 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1000 0 0 {name=MP10 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 970 0 1 {name=l13s lab=VDD}
 C {lab_pin.sym} 2980 1000 0 0 {name=l13g lab=PG}
-C {lab_pin.sym} 3020 1030 0 1 {name=l13d lab=PG}
+C {lab_pin.sym} 3020 1030 0 1 {name=l13d lab=PGM}
 C {lab_pin.sym} 3020 1000 0 1 {name=l13b lab=VDD}
-T {mirror diode, L=2 for output resistance} 3060 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 1000 0 0 {name=MP11 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {upper half of the mirror diode, two W=4 L=2 units side by side} 3060 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 1000 0 0 {name=MP11 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 970 0 1 {name=l14s lab=VDD}
 C {lab_pin.sym} 3980 1000 0 0 {name=l14g lab=PG}
-C {lab_pin.sym} 4020 1030 0 1 {name=l14d lab=NG}
+C {lab_pin.sym} 4020 1030 0 1 {name=l14d lab=NGM}
 C {lab_pin.sym} 4020 1000 0 1 {name=l14b lab=VDD}
-T {1:1 copy into the unit diode} 4060 920 0 0 0.2 0.2 {}
+T {upper half of the 1:1 copy into the unit diode} 4060 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1300 0 0 {name=MP25 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1270 0 1 {name=lmp25a lab=PGM}
+C {lab_pin.sym} 2980 1300 0 0 {name=lmp25b lab=PG}
+C {lab_pin.sym} 3020 1330 0 1 {name=lmp25c lab=PG}
+C {lab_pin.sym} 3020 1300 0 1 {name=lmp25d lab=VDD}
+T {lower half, the stack of four units matches a W=4 L=2 copy with half its offset} 3060 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 1300 0 0 {name=MP26 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 1270 0 1 {name=lmp26a lab=NGM}
+C {lab_pin.sym} 3980 1300 0 0 {name=lmp26b lab=PG}
+C {lab_pin.sym} 4020 1330 0 1 {name=lmp26c lab=NG}
+C {lab_pin.sym} 4020 1300 0 1 {name=lmp26d lab=VDD}
+T {lower half of the copy, equal to MP25} 4060 1220 0 0 0.2 0.2 {}
 T {start-up} 5000 750 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5000 1000 0 0 {name=MP19 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5020 970 0 1 {name=l15s lab=VDD}
@@ -103,7 +116,7 @@ C {lab_pin.sym} 6020 970 0 1 {name=l16d lab=ST}
 C {lab_pin.sym} 5980 1000 0 0 {name=l16g lab=NG}
 C {lab_pin.sym} 6020 1030 0 1 {name=l16s lab=VSS}
 C {lab_pin.sym} 6020 1000 0 1 {name=l16b lab=VSS}
-T {senses the core, overpowers MP19 once it runs} 6060 920 0 0 0.2 0.2 {}
+T {senses the core, overpowers MP19 once it runs, L=4 so it sees NG as MN10 does} 6060 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 7000 1000 0 0 {name=MN17 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7020 970 0 1 {name=l17d lab=PG}
 C {lab_pin.sym} 6980 1000 0 0 {name=l17g lab=ST}
@@ -146,11 +159,11 @@ C {lab_pin.sym} 4980 2000 0 0 {name=l25g lab=VCMI}
 C {lab_pin.sym} 5020 2030 0 1 {name=l25s lab=VS}
 C {lab_pin.sym} 5020 2000 0 1 {name=l25b lab=VSS}
 T {replica of one input device, gives its VGS at 6 uA} 5060 1920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 6000 2000 0 0 {name=RC W=0.69 L=92 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 6000 2000 0 0 {name=RC W=0.69 L=71 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 6000 1970 0 1 {name=l26p lab=VR}
 C {lab_pin.sym} 6000 2030 0 1 {name=l26m lab=VSS}
 C {lab_pin.sym} 5980 2000 0 0 {name=l26b lab=VSS}
-T {55 kohm stands in for the tail, its drop tracks the tail VDSAT} 6060 1920 0 0 0.2 0.2 {}
+T {34 kohm, with the native diodes stands in for the tail, its drop tracks the tail VDSAT} 6060 1920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 7000 2000 0 0 {name=C2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 7000 1970 0 1 {name=l27a lab=VCMI}
 C {lab_pin.sym} 7000 2030 0 1 {name=l27b lab=VSS}
@@ -199,7 +212,7 @@ C {lab_pin.sym} -20 4000 0 0 {name=lmp20g lab=SA}
 C {lab_pin.sym} 20 4030 0 1 {name=lmp20c lab=SA}
 C {lab_pin.sym} 20 4000 0 1 {name=lmp20b lab=VDD}
 T {sense diode, its VSG is the part of the trip that falls with temperature, 16 um2 for matching} 60 3920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 4000 0 0 {name=RD1 W=0.35 L=260 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 4000 0 0 {name=RD1 W=0.35 L=278 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 3970 0 1 {name=lrd1p lab=SA}
 C {lab_pin.sym} 1000 4030 0 1 {name=lrd1m lab=SH}
 C {lab_pin.sym} 980 4000 0 0 {name=lrd1b lab=VSS}
@@ -208,7 +221,7 @@ C {sky130_fd_pr/res_high_po.sym} 2000 4000 0 0 {name=RD2 W=0.35 L=22 model=res_h
 C {lab_pin.sym} 2000 3970 0 1 {name=lrd2p lab=SH}
 C {lab_pin.sym} 2000 4030 0 1 {name=lrd2m lab=SL}
 C {lab_pin.sym} 1980 4000 0 0 {name=lrd2b lab=VSS}
-T {33 kohm, shorted while the supply is good, about 30 mV of hysteresis} 2060 3920 0 0 0.2 0.2 {}
+T {22 kohm, shorted while the supply is good, about 40 mV of hysteresis} 2060 3920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 4000 0 0 {name=MN20 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 3970 0 1 {name=lmn20a lab=SL}
 C {lab_pin.sym} 2980 4000 0 0 {name=lmn20g lab=PDN}
@@ -260,9 +273,15 @@ T {precharges SA to VDD in power-down, keeps MP21 off and the chain quiet} 10060
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 6000 2300 0 0 {name=MN34 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 6020 2270 0 1 {name=lmn34a lab=VS}
 C {lab_pin.sym} 5980 2300 0 0 {name=lmn34b lab=VS}
-C {lab_pin.sym} 6020 2330 0 1 {name=lmn34c lab=VR}
+C {lab_pin.sym} 6020 2330 0 1 {name=lmn34c lab=VQ}
 C {lab_pin.sym} 6020 2300 0 1 {name=lmn34d lab=VSS}
-T {native diode, about 50 mV that falls with temperature, flattens the drift of VCMI - VGS} 6060 2220 0 0 0.2 0.2 {}
+T {native diode, 40 to 60 mV that falls with temperature, flattens the drift of the tail headroom} 6060 2220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 7000 2300 0 0 {name=MN35 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 7020 2270 0 1 {name=lmn35a lab=VQ}
+C {lab_pin.sym} 6980 2300 0 0 {name=lmn35b lab=VQ}
+C {lab_pin.sym} 7020 2330 0 1 {name=lmn35c lab=VR}
+C {lab_pin.sym} 7020 2300 0 1 {name=lmn35d lab=VSS}
+T {second native diode, equal to MN34} 7060 2220 0 0 0.2 0.2 {}
 T {VCML replica} 0 4750 0 0 0.4 0.4 {}
 T {VCML is the VGS of three VBN diode units at 9 uA plus the RL drop, so it follows VBN and the latch input threshold and needs no amplifier.} 0 4820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 5000 0 0 {name=MP30 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -283,11 +302,11 @@ C {lab_pin.sym} 1980 5000 0 0 {name=lmp32b lab=PG}
 C {lab_pin.sym} 2020 5030 0 1 {name=lmp32c lab=VCML}
 C {lab_pin.sym} 2020 5000 0 1 {name=lmp32d lab=VDD}
 T {third 3 uA copy, 9 uA in all keeps VCML near 50 kohm} 2060 4920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 5000 0 0 {name=RL W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3000 5000 0 0 {name=RL W=0.69 L=114 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 4970 0 1 {name=lrlp lab=VCML}
 C {lab_pin.sym} 3000 5030 0 1 {name=lrlm lab=NL}
 C {lab_pin.sym} 2980 5000 0 0 {name=lrlb lab=VSS}
-T {48 kohm, 0.43 V at 9 uA lifts VCML 0.35 to 0.5 V over VBN} 3060 4920 0 0 0.2 0.2 {}
+T {54 kohm, lifts VCML 0.38 to 0.64 V over VBN at 9 uA} 3060 4920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 5000 0 0 {name=MN30 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 4970 0 1 {name=lmn30a lab=NL}
 C {lab_pin.sym} 3980 5000 0 0 {name=lmn30b lab=NL}
