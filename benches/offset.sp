@@ -64,8 +64,8 @@ cvcmlload vcml 0 9p
 vtap taps 0 0.8
 xrtap taps tap 0 sky130_fd_pr__res_high_po w=1 l=3.1
 xctap tap 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1
-* step VFB by 0.3 mV a cycle with 1 ns ramps in P2, from 4.2 mV below the tap
-.param vstart=-4.2m vstep=0.3m tfirst=110n
+* step VFB by 0.6 mV a cycle with 1 ns ramps in P2, from 9 mV below the tap
+.param vstart=-9m vstep=0.6m tfirst=110n
 bfbs fbs 0 v = 0.8 + vstart + vstep * (floor(max(time - tfirst, 0) / 40n) + min(1, max(time - tfirst, 0) / 1n - 40 * floor(max(time - tfirst, 0) / 40n)))
 xrfb fbs vfb 0 sky130_fd_pr__res_high_po w=1 l=3.1
 
@@ -76,11 +76,11 @@ cload_d d 0 5f
 .control
 set num_threads=1
 save v(vdd) v(d) v(lat)
-tran 20p 1300n
+tran 0.2n 1400n
 
 * read D after the decision on each step, the first step is sampled at 100 ns
 let half = v(vdd)[1] / 2
-let nstep = 29
+let nstep = 31
 let decision = 0 * vector(nstep)
 let missing = 0
 let k = 0
@@ -88,7 +88,7 @@ while k < nstep
   let tread = 150n + 40n * k
   let dk = -1
   meas tran dk find v(d) at=$&tread
-  if dk < 0
+  if dk < -0.5
     let missing = missing + 1
   end
   if dk > half
@@ -110,7 +110,7 @@ while k < nstep
   let k = k + 1
 end
 if missing = 0 & flips = 1 & decision[0] = 0 & decision[nstep - 1] = 1
-  let offset = -4.2 + 0.3 * (kflip - 0.5)
+  let offset = -9 + 0.6 * (kflip - 0.5)
   echo "offset_mv = $&offset"
 else
   echo "offset: no single flip inside the sweep (flips $&flips, missing $&missing)"

@@ -44,11 +44,40 @@ xt29 vtd vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps
 xt30 vtd vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt31 vtd vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire and switch load estimates
+* wire load estimates
 cvbnwire vbn 0 0.2p
-cvcmiload vcmi 0 0.6p
-cvcmlload vcml 0 9.3p
+cvcmiwire vcmi 0 0.2p
+cvcmlwire vcml 0 0.2p
 cbiasokload biasok 0 10f
+
+* auto-zero phase, 25 MHz, first edge 60 ns after PD falls, stops before the ripple
+vp1e p1es 0 pulse(0 {vdd} 42.063u 1n 1n 16n 40n 51)
+rp1e p1es p1e 50
+vp1eb p1ebs 0 pulse({vdd} 0 42.063u 1n 1n 16n 40n 51)
+rp1eb p1ebs p1eb 50
+
+* array load on VCMI: 62 sampling-capacitor top plates (89 fF) through the P1E gates
+* Their bottom plates step between VFB and the tap, 40 mV, through the 1 kohm source.
+xsin cst p1e vcmi 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=52.08 nf=62 ad=7.55 as=7.80 pd=70.06 ps=72.32
+xsip cst p1eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=52.08 nf=62 ad=7.55 as=7.80 pd=70.06 ps=72.32
+xcs cst csb sky130_fd_pr__cap_mim_m3_1 W=52 L=53 MF=1
+vcsb csbs 0 pulse(0.8 0.76 42.0825u 1n 1n 18n 40n 51)
+rcsb csbs csb 1k
+
+* array load on VCML: 62 offset-storage far plates (151 fF) through the P1E gates
+* The latch strobe takes about 0.3 V off each plate per cycle. A dump capacitor shares
+* charge with the plates while they float and is emptied before the next P1E, so VCML
+* gives back about 3 pC a cycle.
+xsln cos p1e vcml 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=52.08 nf=62 ad=7.55 as=7.80 pd=70.06 ps=72.32
+xslp cos p1eb vcml vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=52.08 nf=62 ad=7.55 as=7.80 pd=70.06 ps=72.32
+xcos cos 0 sky130_fd_pr__cap_mim_m3_1 W=68 L=68 MF=1
+vkick kicks 0 pulse(0 {vdd} 42.0825u 1n 1n 8n 40n 51)
+rkick kicks kick 50
+xkick cos kick dump 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=0.73 as=1.45 pd=6.58 ps=13.16
+xdump dump 0 sky130_fd_pr__cap_mim_m3_1 W=41 L=41 MF=1
+vempty emptys 0 pulse(0 {vdd} 42.0935u 1n 1n 5n 40n 51)
+rempty emptys empty 50
+xempty dump empty 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=0.73 as=1.45 pd=6.58 ps=13.16
 
 .save v(vdd) v(pd) v(vbn) v(vcmi) v(vcml) v(biasok) i(vdd)
 
@@ -108,6 +137,43 @@ meas tran ok_dip min v(biasok) from=44.2u to=45.2u
 meas tran t_ok_fall when ok_level=0 fall=1 from=45.2u to=54.8u
 meas tran trip_fall find v(vdd) when ok_level=0 fall=1 from=45.2u to=54.8u
 
+* read VCMI and VCML at each sampling instant (P1E falls) under the switched array load
+let vcmi_run = -1e3
+let vcml_run = -1e3
+let i_load = -1e3
+meas tran vcmi_run find v(vcmi) at=43.8805u
+meas tran vcml_run find v(vcml) at=43.8805u
+meas tran i_load avg i(vdd) from=43.0805u to=43.8805u
+let samples = 46
+let missed = 0
+let cmi_out = -1
+let cml_out = -1
+let k = 0
+while k lt samples
+  let t_sample = 42.0805u + k * 40n
+  let cmi_k = -1e3
+  let cml_k = -1e3
+  meas tran cmi_k find v(vcmi) at=$&t_sample
+  meas tran cml_k find v(vcml) at=$&t_sample
+  if (cmi_k lt -100) | (cml_k lt -100)
+    let missed = missed + 1
+  end
+  if abs(cmi_k - vcmi_run) gt 2m
+    let cmi_out = k
+  end
+  if abs(cml_k - vcml_run) gt 2m
+    let cml_out = k
+  end
+  let k = k + 1
+end
+
+* check that BIASOK rises once after PD falls and stays high
+let t_ok_pd_first = -1
+let ok_after = -1e3
+meas tran t_ok_pd_first when ok_level=0 rise=1 from=42.001u to=43.9u
+let t_after = t_ok_pd_first + 2n
+meas tran ok_after min v(biasok) from=$&t_after to=43.9u
+
 * report what was found, and give no figure for a measurement that did not happen
 echo "VBN $&vbn_ramp V after the ramp, $&vbn_pd V after power-down, $&vbn_off V in power-down"
 echo "VCMI $&vcmi_final V, VCML $&vcml_final V, BIASOK $&ok_ramp V and $&ok_pd V, $&ok_off V in power-down"
@@ -147,11 +213,31 @@ if ok_dip gt -100
 else
   echo "no ripple figure"
 end
+let settle_read = (missed eq 0) & (vcmi_run gt 0.3) & (vcml_run gt 0.3) & (cmi_out lt samples - 1) & (cml_out lt samples - 1)
+if started & settle_read
+  let vcmi_settle = (42.0805u + (cmi_out + 1) * 40n - 42.0005u) * 1e9
+  let vcml_settle = (42.0805u + (cml_out + 1) * 40n - 42.0005u) * 1e9
+  echo "vcmi_run_v = $&vcmi_run"
+  echo "vcml_run_v = $&vcml_run"
+  echo "vcmi_settle_ns = $&vcmi_settle"
+  echo "vcml_settle_ns = $&vcml_settle"
+else
+  echo "VCMI or VCML did not settle under the array load: no settling figure"
+end
+if started & (t_ok_pd_first gt 0) & (abs(t_ok_pd_first - t_ok_pd) lt 1n) & (ok_after gt 0.9 * vdd_final)
+  echo "biasok_pd_rises = 1"
+else
+  echo "BIASOK rose more than once after PD fell: no single-rise figure"
+end
 if (i_run gt -100) & (i_off gt -100)
   let idd_run = -i_run * 1e6
   let idd_pd = -i_off * 1e9
   echo "idd_run_ua = $&idd_run"
   echo "idd_pd_na = $&idd_pd"
+  if i_load gt -100
+    let idd_load = -i_load * 1e6
+    echo "idd_clocked_ua = $&idd_load"
+  end
 else
   echo "no supply current figure"
 end

@@ -62,6 +62,22 @@ No decisions at ss_cold with VCML at VDD/2
    off. The latch needs VCML of about 1.1 V at ss_cold. The preamplifier's diode loads were also too
    strong (outputs at 0.25 V), and are now drawn at L = 1.4 um.
 
+Power-down current of 92 nA in each comparator at ff, 1.98 V, 85 C
+   The SR latch and equalizer pull-ups were pfet_01v8 at L = 0.15 um with VDD across them. They are now
+   drawn at L = 0.18 um, and one comparator draws 3.7 nA there (scratch deck, all phases in their
+   power-down state).
+
+Offset of 4.2 mV (3 sigma) against a 3.0 mV limit, first attempt
+   A scratch run that shifted one gate at a time by a fixed voltage, scaled to one sigma of each pair,
+   split the input-referred sigma of 1.4 mV at tt into the latch input pair (0.75 mV, divided by a
+   preamplifier gain of only 2.6), the preamplifier offset left unsettled when P1E falls (about 0.9 mV,
+   because the preamplifier settles with a time constant of about 10.6 ns in a P1E window of 15.5 ns)
+   and the latch's cross-coupled nfet pair (0.71 mV). The cross-coupled pair is now four times larger
+   (W = 2 um, L = 0.3 um), which kept tau_r at 57 ps at tt and 74 ps at ss_cold (regen bench). The
+   offset is still open (10 samples at tt gave a 3 sigma of about 6.9 mV once the real bias fed the
+   bench), and the two larger shares need more preamplifier gain and settling, which is the next
+   attempt.
+
 Logic
 -----
 

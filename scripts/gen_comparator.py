@@ -19,7 +19,7 @@ PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "VFB"), ("ipin", "TAP"), (
 N, NL, P, PL = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"
 
 # sizes shared by several devices
-S = dict(cs=6.5, cos=7, lw=0.84, pw=0.84, pl=1.4, lin_w=6, lin_l=1, ccn=2, ccp=2, eqd_l=2)
+S = dict(cs=6.5, cos=8.5, lw=0.84, pw=0.84, pl=1.4, lin_w=6, lin_l=1, ccn=2, ccp=2, eqd_l=2)
 
 def tg(prefix, a, b, gn, gp, w, why):
     return [(f"MN{prefix}", NL, a, gn, b, "VSS", w, 0.15, why),
@@ -56,7 +56,7 @@ GROUPS = [
         ("MD7", P, "EQN", "P1EB", "VDD", "VDD", 0.84, 0.18, "pulse NOR, series pull-up at twice the width, L=0.18 holds VDD in power-down with little leakage"),
         ("MD8", P, "EQ", "DL2", "EQN", "VDD", 0.84, 0.18, "pulse NOR, series pull-up, L=0.18 against leakage")]),
     ("offset storage", [
-        ("COSA", "cap", "LA", "OUTA", S["cos"], S["cos"], "about 100 fF, sets the auto-zero time constant with the gain, so the stored offset settles within P1E"),
+        ("COSA", "cap", "LA", "OUTA", S["cos"], S["cos"], "about 150 fF against the latch input capacitance"),
         ("COSB", "cap", "LB", "OUTB", S["cos"], S["cos"], "equal to COSA")]
         + tg("Z3", "LA", "VCML", "P1E", "P1EB", S["lw"], "balanced low Vt gate, released by P1E with the inputs")
         + [("MNZ3D", NL, "LA", "P1EB", "LA", "VSS", 0.42, 0.15, "half-width dummy"),

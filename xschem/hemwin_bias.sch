@@ -105,24 +105,24 @@ C {lab_pin.sym} 4020 1330 0 1 {name=lmp26c lab=NG}
 C {lab_pin.sym} 4020 1300 0 1 {name=lmp26d lab=VDD}
 T {lower half of the copy, equal to MP25} 4060 1220 0 0 0.2 0.2 {}
 T {start-up} 5000 750 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5000 1000 0 0 {name=MP19 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 1000 0 0 {name=MP19 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5020 970 0 1 {name=l15s lab=VDD}
 C {lab_pin.sym} 4980 1000 0 0 {name=l15g lab=PD}
 C {lab_pin.sym} 5020 1030 0 1 {name=l15d lab=ST}
 C {lab_pin.sym} 5020 1000 0 1 {name=l15b lab=VDD}
-T {weak pull-up, L=20 keeps it well under 1 uA} 5060 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6000 1000 0 0 {name=MN16 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak pull-up, L=10 lifts ST twice as fast as L=20 and stays under 1 uA} 5060 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 1000 0 0 {name=MN16 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6020 970 0 1 {name=l16d lab=ST}
 C {lab_pin.sym} 5980 1000 0 0 {name=l16g lab=NG}
 C {lab_pin.sym} 6020 1030 0 1 {name=l16s lab=VSS}
 C {lab_pin.sym} 6020 1000 0 1 {name=l16b lab=VSS}
-T {senses the core, overpowers MP19 once it runs, L=4 so it sees NG as MN10 does} 6060 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 7000 1000 0 0 {name=MN17 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {senses the core, overpowers MP19 once it runs, L=4 so it sees NG as MN10 does, W=8 against the stronger MP19} 6060 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7000 1000 0 0 {name=MN17 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7020 970 0 1 {name=l17d lab=PG}
 C {lab_pin.sym} 6980 1000 0 0 {name=l17g lab=ST}
 C {lab_pin.sym} 7020 1030 0 1 {name=l17s lab=VSS}
 C {lab_pin.sym} 7020 1000 0 1 {name=l17b lab=VSS}
-T {kicks the mirror gate low while the core is off} 7060 920 0 0 0.2 0.2 {}
+T {pulls the mirror gate down while the core is off, weak so the core current overshoots less} 7060 920 0 0 0.2 0.2 {}
 T {VBN} 0 1750 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MP12 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=l20s lab=VDD}
@@ -143,22 +143,22 @@ T {0.25 pF, small because the tails already give 1 pF and VBN must settle fast} 
 T {VCMI replica} 3000 1750 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 2000 0 0 {name=MP13 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 1970 0 1 {name=l23s lab=VDD}
-C {lab_pin.sym} 2980 2000 0 0 {name=l23g lab=PG}
-C {lab_pin.sym} 3020 2030 0 1 {name=l23d lab=VCMI}
+C {lab_pin.sym} 2980 2000 0 0 {name=l23g lab=PGR}
+C {lab_pin.sym} 3020 2030 0 1 {name=l23d lab=VCMH}
 C {lab_pin.sym} 3020 2000 0 1 {name=l23b lab=VDD}
-T {first of two 3 uA copies} 3060 1920 0 0 0.2 0.2 {}
+T {first of three 3 uA copies, on PGR} 3060 1920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 2000 0 0 {name=MP14 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 1970 0 1 {name=l24s lab=VDD}
-C {lab_pin.sym} 3980 2000 0 0 {name=l24g lab=PG}
-C {lab_pin.sym} 4020 2030 0 1 {name=l24d lab=VCMI}
+C {lab_pin.sym} 3980 2000 0 0 {name=l24g lab=PGR}
+C {lab_pin.sym} 4020 2030 0 1 {name=l24d lab=VCMH}
 C {lab_pin.sym} 4020 2000 0 1 {name=l24b lab=VDD}
-T {second copy, 6 uA as in one input device} 4060 1920 0 0 0.2 0.2 {}
+T {second copy} 4060 1920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5000 2000 0 0 {name=MN13 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5020 1970 0 1 {name=l25d lab=VCMI}
-C {lab_pin.sym} 4980 2000 0 0 {name=l25g lab=VCMI}
+C {lab_pin.sym} 5020 1970 0 1 {name=l25d lab=VCMR}
+C {lab_pin.sym} 4980 2000 0 0 {name=l25g lab=VCMR}
 C {lab_pin.sym} 5020 2030 0 1 {name=l25s lab=VS}
 C {lab_pin.sym} 5020 2000 0 1 {name=l25b lab=VSS}
-T {replica of one input device, gives its VGS at 6 uA} 5060 1920 0 0 0.2 0.2 {}
+T {replica of one input device, gives its VGS at 6 uA, top of the replica is VCMR} 5060 1920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 6000 2000 0 0 {name=RC W=0.69 L=71 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 6000 1970 0 1 {name=l26p lab=VR}
 C {lab_pin.sym} 6000 2030 0 1 {name=l26m lab=VSS}
@@ -167,7 +167,7 @@ T {34 kohm, with the native diodes stands in for the tail, its drop tracks the t
 C {sky130_fd_pr/cap_mim_m3_1.sym} 7000 2000 0 0 {name=C2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 7000 1970 0 1 {name=l27a lab=VCMI}
 C {lab_pin.sym} 7000 2030 0 1 {name=l27b lab=VSS}
-T {3.2 pF against the P1E switch kicks} 7060 1920 0 0 0.2 0.2 {}
+T {3.2 pF on the follower output, takes the first share of each P1E kick} 7060 1920 0 0 0.2 0.2 {}
 T {BIASOK detector} 4000 2750 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 3000 0 0 {name=MP16 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 2970 0 1 {name=l34s lab=VDD}
@@ -283,30 +283,30 @@ C {lab_pin.sym} 7020 2330 0 1 {name=lmn35c lab=VR}
 C {lab_pin.sym} 7020 2300 0 1 {name=lmn35d lab=VSS}
 T {second native diode, equal to MN34} 7060 2220 0 0 0.2 0.2 {}
 T {VCML replica} 0 4750 0 0 0.4 0.4 {}
-T {VCML is the VGS of three VBN diode units at 9 uA plus the RL drop, so it follows VBN and the latch input threshold and needs no amplifier.} 0 4820 0 0 0.25 0.25 {}
+T {VCLR is the VGS of three VBN diode units at 9 uA plus the RL drop, so it follows VBN and the latch input threshold and needs no amplifier.} 0 4820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 5000 0 0 {name=MP30 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 4970 0 1 {name=lmp30a lab=VDD}
-C {lab_pin.sym} -20 5000 0 0 {name=lmp30b lab=PG}
-C {lab_pin.sym} 20 5030 0 1 {name=lmp30c lab=VCML}
+C {lab_pin.sym} -20 5000 0 0 {name=lmp30b lab=PGR}
+C {lab_pin.sym} 20 5030 0 1 {name=lmp30c lab=VCLH}
 C {lab_pin.sym} 20 5000 0 1 {name=lmp30d lab=VDD}
-T {3 uA copy of the core, first of three} 60 4920 0 0 0.2 0.2 {}
+T {3 uA copy from PGR, first of three} 60 4920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 5000 0 0 {name=MP31 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 4970 0 1 {name=lmp31a lab=VDD}
-C {lab_pin.sym} 980 5000 0 0 {name=lmp31b lab=PG}
-C {lab_pin.sym} 1020 5030 0 1 {name=lmp31c lab=VCML}
+C {lab_pin.sym} 980 5000 0 0 {name=lmp31b lab=PGR}
+C {lab_pin.sym} 1020 5030 0 1 {name=lmp31c lab=VCLH}
 C {lab_pin.sym} 1020 5000 0 1 {name=lmp31d lab=VDD}
 T {second 3 uA copy} 1060 4920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 5000 0 0 {name=MP32 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 4970 0 1 {name=lmp32a lab=VDD}
-C {lab_pin.sym} 1980 5000 0 0 {name=lmp32b lab=PG}
-C {lab_pin.sym} 2020 5030 0 1 {name=lmp32c lab=VCML}
+C {lab_pin.sym} 1980 5000 0 0 {name=lmp32b lab=PGR}
+C {lab_pin.sym} 2020 5030 0 1 {name=lmp32c lab=VCLH}
 C {lab_pin.sym} 2020 5000 0 1 {name=lmp32d lab=VDD}
-T {third 3 uA copy, 9 uA in all keeps VCML near 50 kohm} 2060 4920 0 0 0.2 0.2 {}
+T {third 3 uA copy} 2060 4920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 5000 0 0 {name=RL W=0.69 L=114 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3000 4970 0 1 {name=lrlp lab=VCML}
+C {lab_pin.sym} 3000 4970 0 1 {name=lrlp lab=VCLR}
 C {lab_pin.sym} 3000 5030 0 1 {name=lrlm lab=NL}
 C {lab_pin.sym} 2980 5000 0 0 {name=lrlb lab=VSS}
-T {54 kohm, lifts VCML 0.38 to 0.64 V over VBN at 9 uA} 3060 4920 0 0 0.2 0.2 {}
+T {54 kohm, lifts VCLR 0.38 to 0.64 V over VBN at 9 uA} 3060 4920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 5000 0 0 {name=MN30 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 4970 0 1 {name=lmn30a lab=NL}
 C {lab_pin.sym} 3980 5000 0 0 {name=lmn30b lab=NL}
@@ -334,4 +334,138 @@ T {holds VCML low in power-down} 7060 4920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 8000 5000 0 0 {name=C3 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 8000 4970 0 1 {name=l33a lab=VCML}
 C {lab_pin.sym} 8000 5030 0 1 {name=l33b lab=VSS}
-T {3.2 pF against the P1E switch kicks} 8060 4920 0 0 0.2 0.2 {}
+T {3.2 pF on the follower output, takes the first share of each latch kick} 8060 4920 0 0 0.2 0.2 {}
+T {VCMI follower} 0 2550 0 0 0.4 0.4 {}
+T {A native follower copies VCMR onto VCMI and drives the array in both directions. MN40 runs at the follower density and carries the replica current, so the two VGS cancel. Native devices have a large drain sensitivity, so RGI puts 0.17 V more VDS on MN40 and the cascode MN48 holds the follower drain near that, away from VDD.} 0 2620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=MP42 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 1 {name=lmp420 lab=VDD}
+C {lab_pin.sym} -20 2800 0 0 {name=lmp421 lab=PGR}
+C {lab_pin.sym} 20 2830 0 1 {name=lmp422 lab=VCMH}
+C {lab_pin.sym} 20 2800 0 1 {name=lmp423 lab=VDD}
+T {third 3 uA copy, 9 uA in all, the extra 3 uA flows through RGI} 60 2720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 2800 0 0 {name=RGI W=0.69 L=117 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 2770 0 1 {name=lrgip lab=VCMH}
+C {lab_pin.sym} 1000 2830 0 1 {name=lrgim lab=VCMG}
+C {lab_pin.sym} 980 2800 0 0 {name=lrgib lab=VSS}
+T {57 kohm at 3 uA, gate of MN40 0.17 V below its drain} 1060 2720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2800 0 0 {name=MN49 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 2770 0 1 {name=lmn490 lab=VCMG}
+C {lab_pin.sym} 1980 2800 0 0 {name=lmn491 lab=VBN}
+C {lab_pin.sym} 2020 2830 0 1 {name=lmn492 lab=VSS}
+C {lab_pin.sym} 2020 2800 0 1 {name=lmn493 lab=VSS}
+T {3 uA sink for RGI, one VBN diode unit} 2060 2720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3000 2800 0 0 {name=MN40 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 3020 2770 0 1 {name=lmn400 lab=VCMH}
+C {lab_pin.sym} 2980 2800 0 0 {name=lmn401 lab=VCMG}
+C {lab_pin.sym} 3020 2830 0 1 {name=lmn402 lab=VCMR}
+C {lab_pin.sym} 3020 2800 0 1 {name=lmn403 lab=VSS}
+T {native diode at 6 uA, one follower VGS above VCMR} 3060 2720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 4000 2800 0 0 {name=MN48 L=0.5 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 4020 2770 0 1 {name=lmn480 lab=VDI}
+C {lab_pin.sym} 3980 2800 0 0 {name=lmn481 lab=VCMH}
+C {lab_pin.sym} 4020 2830 0 1 {name=lmn482 lab=VCMD}
+C {lab_pin.sym} 4020 2800 0 1 {name=lmn483 lab=VSS}
+T {cascode, 16 MN40 units so its VGS is near zero, its gate at VCMH keeps the follower VDS near that of MN40} 4060 2720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 5000 2800 0 0 {name=MN41 L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 5020 2770 0 1 {name=lmn410 lab=VCMD}
+C {lab_pin.sym} 4980 2800 0 0 {name=lmn411 lab=VCMG}
+C {lab_pin.sym} 5020 2830 0 1 {name=lmn412 lab=VCMI}
+C {lab_pin.sym} 5020 2800 0 1 {name=lmn413 lab=VSS}
+T {follower, four MN40 units at 24 uA, source at VCMR as in MN40 so the body effect matches} 5060 2720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6000 2800 0 0 {name=MP40 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6020 2770 0 1 {name=lmp400 lab=VDD}
+C {lab_pin.sym} 5980 2800 0 0 {name=lmp401 lab=PD}
+C {lab_pin.sym} 6020 2830 0 1 {name=lmp402 lab=VDI}
+C {lab_pin.sym} 6020 2800 0 1 {name=lmp403 lab=VDD}
+T {opens the follower drain in power-down, a native device leaks at VGS=0} 6060 2720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7000 2800 0 0 {name=MN42 L=1 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7020 2770 0 1 {name=lmn420 lab=VCMI}
+C {lab_pin.sym} 6980 2800 0 0 {name=lmn421 lab=VBN}
+C {lab_pin.sym} 7020 2830 0 1 {name=lmn422 lab=VSS}
+C {lab_pin.sym} 7020 2800 0 1 {name=lmn423 lab=VSS}
+T {eight VBN diode units, 24 uA, four times the MN40 current so the follower runs at the MN40 density} 7060 2720 0 0 0.2 0.2 {}
+T {VCML follower} 0 5550 0 0 0.4 0.4 {}
+T {A native follower copies VCLR onto VCML and sources the charge that the latch strobe takes from the offset-storage plates, about 80 uA on average in pulses of a few hundred uA. RGL gives MN44 0.17 V more VDS. VCML is on the latch side, so its drain sensitivity needs no cascode.} 0 5620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 5800 0 0 {name=MP43 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 5770 0 1 {name=lmp430 lab=VDD}
+C {lab_pin.sym} -20 5800 0 0 {name=lmp431 lab=PGR}
+C {lab_pin.sym} 20 5830 0 1 {name=lmp432 lab=VCLH}
+C {lab_pin.sym} 20 5800 0 1 {name=lmp433 lab=VDD}
+T {fourth 3 uA copy, the extra 3 uA flows through RGL} 60 5720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 5800 0 0 {name=RGL W=0.69 L=117 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 5770 0 1 {name=lrglp lab=VCLH}
+C {lab_pin.sym} 1000 5830 0 1 {name=lrglm lab=VCLG}
+C {lab_pin.sym} 980 5800 0 0 {name=lrglb lab=VSS}
+T {57 kohm at 3 uA, gate of MN44 0.17 V below its drain} 1060 5720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 5800 0 0 {name=MN50 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 5770 0 1 {name=lmn500 lab=VCLG}
+C {lab_pin.sym} 1980 5800 0 0 {name=lmn501 lab=VBN}
+C {lab_pin.sym} 2020 5830 0 1 {name=lmn502 lab=VSS}
+C {lab_pin.sym} 2020 5800 0 1 {name=lmn503 lab=VSS}
+T {3 uA sink for RGL, one VBN diode unit} 2060 5720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3000 5800 0 0 {name=MN44 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 3020 5770 0 1 {name=lmn440 lab=VCLH}
+C {lab_pin.sym} 2980 5800 0 0 {name=lmn441 lab=VCLG}
+C {lab_pin.sym} 3020 5830 0 1 {name=lmn442 lab=VCLR}
+C {lab_pin.sym} 3020 5800 0 1 {name=lmn443 lab=VSS}
+T {native diode at 9 uA, one follower VGS above VCLR} 3060 5720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 4000 5800 0 0 {name=MN45 L=0.5 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 4020 5770 0 1 {name=lmn450 lab=VDL}
+C {lab_pin.sym} 3980 5800 0 0 {name=lmn451 lab=VCLG}
+C {lab_pin.sym} 4020 5830 0 1 {name=lmn452 lab=VCML}
+C {lab_pin.sym} 4020 5800 0 1 {name=lmn453 lab=VSS}
+T {follower, eight MN44 units, stays near weak inversion at the load peaks} 4060 5720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 5800 0 0 {name=MP41 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 5770 0 1 {name=lmp410 lab=VDD}
+C {lab_pin.sym} 4980 5800 0 0 {name=lmp411 lab=PD}
+C {lab_pin.sym} 5020 5830 0 1 {name=lmp412 lab=VDL}
+C {lab_pin.sym} 5020 5800 0 1 {name=lmp413 lab=VDD}
+T {drain switch, wide so the load peaks drop under 0.2 V at ss_cold} 5060 5720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 5800 0 0 {name=MN46 L=1 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6020 5770 0 1 {name=lmn460 lab=VCML}
+C {lab_pin.sym} 5980 5800 0 0 {name=lmn461 lab=VBN}
+C {lab_pin.sym} 6020 5830 0 1 {name=lmn462 lab=VSS}
+C {lab_pin.sym} 6020 5800 0 1 {name=lmn463 lab=VSS}
+T {eight VBN diode units, 24 uA} 6060 5720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 1000 0 0 {name=MN51 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8020 970 0 1 {name=lmn510 lab=VDD}
+C {lab_pin.sym} 7980 1000 0 0 {name=lmn511 lab=ST}
+C {lab_pin.sym} 8020 1030 0 1 {name=lmn512 lab=NG}
+C {lab_pin.sym} 8020 1000 0 1 {name=lmn513 lab=VSS}
+T {lifts NG while the core is off, so MN11 and MN16 see the core start before PG has fallen far, weak so NG does not sit at the MN16 trip at ss_hot} 8060 920 0 0 0.2 0.2 {}
+T {BIASOK start-up hold} 0 6550 0 0 0.4 0.4 {}
+T {The supply detector compares its chain current with half the core current, so it reads high until the core runs. MN53 holds SOK low while the start-up is active, CX delays X by about 90 ns so that SOK has settled when X rises, and CY keeps Y high against the kick coupled through MP17. Without them BIASOK pulses high for tens of ns after PD falls.} 0 6620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 6800 0 0 {name=MN53 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 6770 0 1 {name=lmn530 lab=SOK}
+C {lab_pin.sym} -20 6800 0 0 {name=lmn531 lab=ST}
+C {lab_pin.sym} 20 6830 0 1 {name=lmn532 lab=VSS}
+C {lab_pin.sym} 20 6800 0 1 {name=lmn533 lab=VSS}
+T {holds SOK low while ST is high} 60 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 6800 0 0 {name=CX model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 6770 0 1 {name=lcxa lab=X}
+C {lab_pin.sym} 1000 6830 0 1 {name=lcxb lab=VSS}
+T {0.5 pF, with ROK about 90 ns on X} 1060 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 6800 0 0 {name=CY model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 6770 0 1 {name=lcya lab=Y}
+C {lab_pin.sym} 2000 6830 0 1 {name=lcyb lab=VDD}
+T {35 fF to VDD, holds Y high when PG steps} 2060 6720 0 0 0.2 0.2 {}
+T {replica mirror} 4000 6550 0 0 0.4 0.4 {}
+T {The seven replica copies hang on PGR, a mirror of VBN, instead of PG. This takes 56 um2 of gate off the core, and VCMI and VCML rise with VBN instead of following the core overshoot, which would pump charge into the taps.} 4000 6620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 6800 0 0 {name=MN52 L=1 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 6770 0 1 {name=lmn520 lab=PGR}
+C {lab_pin.sym} 3980 6800 0 0 {name=lmn521 lab=VBN}
+C {lab_pin.sym} 4020 6830 0 1 {name=lmn522 lab=VSS}
+C {lab_pin.sym} 4020 6800 0 1 {name=lmn523 lab=VSS}
+T {four VBN diode units, 12 uA} 4060 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 6800 0 0 {name=MP44 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 6770 0 1 {name=lmp440 lab=VDD}
+C {lab_pin.sym} 4980 6800 0 0 {name=lmp441 lab=PGR}
+C {lab_pin.sym} 5020 6830 0 1 {name=lmp442 lab=PGR}
+C {lab_pin.sym} 5020 6800 0 1 {name=lmp443 lab=VDD}
+T {diode of four W=4 L=2 units, each copy on PGR gets 3 uA} 5060 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6000 6800 0 0 {name=MP45 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6020 6770 0 1 {name=lmp450 lab=VDD}
+C {lab_pin.sym} 5980 6800 0 0 {name=lmp451 lab=PDN}
+C {lab_pin.sym} 6020 6830 0 1 {name=lmp452 lab=PGR}
+C {lab_pin.sym} 6020 6800 0 1 {name=lmp453 lab=VDD}
+T {pulls PGR to VDD in power-down, so the copies do not leak} 6060 6720 0 0 0.2 0.2 {}
