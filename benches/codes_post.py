@@ -17,12 +17,18 @@ LSB = 0.005
 CODE_MIN = -16
 CODE_MAX = 15
 ERR_BITS = ["v(err0)", "v(err1)", "v(err2)", "v(err3)", "v(err4)"]
-REQUIRED = ["time", "v(clk)", "v(pd)", "v(vfb)", "v(xdut.p1e)", "v(valid)"] + ERR_BITS
+REQUIRED = ["time", "v(clk)", "v(pd)", "v(vfb)", "v(xdut.p1e)", "v(xdut.p1eb)", "v(valid)"] + ERR_BITS
 
 SWEEP_COLUMNS = ["v(xdut.t16)", "v(vfb_src)"]
 SWEEP_SETTLE_SAMPLES = 3
 THRESHOLD_SETTLE_SAMPLES = 3
 VRN = 0.72
+
+# The sampling edge starts where P1EB passes this share of the supply. Its kick on VFB
+# begins with the first movement of P1EB, so VFB is read this long ahead of that crossing.
+EDGE_START = 0.1
+EDGE_LEAD = 0.1e-9
+EDGE_WINDOW = 3e-9
 
 # ERR and VALID are read this long after the CLK fall that registers them.
 READ_DELAY = 10e-9
@@ -55,6 +61,7 @@ def judge(table, vref=VREF, lsb=LSB, valid_only=True):
     samples = crossings(time, table["v(xdut.p1e)"], half, falling=True)
     if len(samples) == 0:
         raise PostError("P1E never falls")
+    edge_starts = crossings(time, table["v(xdut.p1eb)"], EDGE_START * supply, falling=False)
     records = []
     for sample in samples:
         later = clock_falls[clock_falls > sample + REGISTER_GUARD]
@@ -65,12 +72,13 @@ def judge(table, vref=VREF, lsb=LSB, valid_only=True):
             continue
         bits = [int(np.interp(read, time, table[name]) > half) for name in ERR_BITS]
         valid = np.interp(read, time, table["v(valid)"]) > half
-        # Read VFB at the CLK fall that starts the sampling edge. The phase edges that follow
-        # kick VFB through the converter's own gates, and that kick is the converter's error.
-        edges = clock_falls[clock_falls <= sample]
+        # Read VFB just before P1EB starts to rise, ahead of the top-plate switches opening.
+        # From there on the sampling edge kicks VFB through the still-closed P1 gates, and the
+        # held sample does not see that kick.
+        edges = edge_starts[(edge_starts <= sample) & (edge_starts > sample - EDGE_WINDOW)]
         if len(edges) == 0:
-            continue
-        vfb = float(np.interp(edges[-1], time, table["v(vfb)"]))
+            raise PostError(f"no rise of P1EB just before the P1E fall at {sample * 1e9:.1f} ns")
+        vfb = float(np.interp(edges[-1] - EDGE_LEAD, time, table["v(vfb)"]))
         records.append({
             "sample_ns": sample * 1e9,
             "read_ns": read * 1e9,

@@ -16,9 +16,9 @@ Vpd pd_src 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(pd) v(vfb) v(vfb_src) v(xdut.p1e) v(xdut.t16) v(err0) v(err1) v(err2) v(err3) v(err4) v(valid)
+save v(clk) v(pd) v(vfb) v(vfb_src) v(xdut.p1e) v(xdut.p1eb) v(xdut.t16) v(err0) v(err1) v(err2) v(err3) v(err4) v(valid)
 tran 1n 0.7u
-wrdata codes.txt v(clk) v(pd) v(vfb) v(vfb_src) v(xdut.p1e) v(xdut.t16) v(err0) v(err1) v(err2) v(err3) v(err4) v(valid)
+wrdata codes.txt v(clk) v(pd) v(vfb) v(vfb_src) v(xdut.p1e) v(xdut.p1eb) v(xdut.t16) v(err0) v(err1) v(err2) v(err3) v(err4) v(valid)
 rusage time
 .endc
 .end

@@ -13,9 +13,9 @@ Vpd pd_src 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(pd) v(vfb) v(xdut.p1e) v(err0) v(err1) v(err2) v(err3) v(err4) v(valid) v(xdut.d1) v(xdut.d8) v(xdut.d16) v(xdut.d24) v(xdut.d31)
+save v(clk) v(pd) v(vfb) v(xdut.p1e) v(xdut.p1eb) v(err0) v(err1) v(err2) v(err3) v(err4) v(valid) v(xdut.d1) v(xdut.d8) v(xdut.d16) v(xdut.d24) v(xdut.d31)
 tran 1n 0.86u
-wrdata codes.txt v(clk) v(pd) v(vfb) v(xdut.p1e) v(err0) v(err1) v(err2) v(err3) v(err4) v(valid) v(xdut.d1) v(xdut.d8) v(xdut.d16) v(xdut.d24) v(xdut.d31)
+wrdata codes.txt v(clk) v(pd) v(vfb) v(xdut.p1e) v(xdut.p1eb) v(err0) v(err1) v(err2) v(err3) v(err4) v(valid) v(xdut.d1) v(xdut.d8) v(xdut.d16) v(xdut.d24) v(xdut.d31)
 rusage time
 .endc
 .end

@@ -39,6 +39,38 @@ Power-down current of the detector read 4 nA instead of 0.3 nA
    The sense chain floated in power-down and was still charging when the current was read. A pfet now
    pulls the sense node to VDD in power-down.
 
+BIASOK trip spread of 55 mV over mismatch
+   In 20 mismatch samples at ss_cold the supply trip had a sigma of 55 mV, and two samples never set
+   BIASOK at 1.62 V. Each millivolt of offset in the detector's sense diode, its current sink or the core
+   pair moved the trip by about 9 mV. The core and the sink are now drawn at W = 8 um, L = 4 um (the core
+   pfet mirror as series pairs of L = 2 um units), and 30 samples at ss_cold gave a sigma of 26.6 mV, with
+   every trip between 1.451 V and 1.555 V (startup bench, 30 samples). The same spread at ss_hot is
+   26.8 mV.
+
+VCML at VDD/2 left the latch without decisions at ss_cold
+   VCML now comes from three VBN diode units at 9 uA with a res_high_po drop, about VBN + 0.4 V, so it
+   follows the latch input pair's threshold.
+
+Codes wrong for the first microsecond after PD fell
+   VCMI and VCML were diode replicas fed through tens of kohm, and the array loads them as switched
+   capacitors (62 sampling top plates of 89 fF on VCMI, 62 offset-storage far plates of 151 fF on VCML,
+   which the latch strobe kicks down by about 0.3 V each cycle). Both were still moving 1.2 us after PD
+   fell, while VALID rose at about 540 ns (whole-circuit probe at tt). A moving VCMI changes the charge
+   on every replica capacitor each cycle, and the taps supply it, so the ladder bent by up to 4.6 mV at
+   tap 16. Native source followers (nfet_03v3_nvt, because a standard or low-threshold follower has no
+   headroom at 1.62 V) with 24 uA sinks now drive both nodes, and the whole-circuit probe at tt shows
+   tap 16 within 0.8 mV of 800 mV from 600 ns on. The bias block now draws 108 uA at tt.
+
+BIASOK glitch after PD fell
+   BIASOK went high for tens of nanoseconds right after PD fell, because the supply-good node read high
+   until the core's half-current sink existed. A device now holds it low while the start-up branch is
+   active, and a 0.5 pF MIM filters the current sense (startup bench, every corner).
+
+Start-up overshoot of five to ten times the nominal current
+   The start-up branch pulled the pfet mirror gate almost to ground. It now gives a weaker kick to the
+   mirror gate and a second weak kick to the nfet gate, and t_start_ns fell from 244 to 421 ns to 146 to
+   317 ns over the corners (startup bench).
+
 Comparator
 ----------
 

@@ -15,6 +15,7 @@ def synthetic_run(vfb_by_sample, codes_by_sample, valid_from, pd_fall=30e-9, p1e
     phase = np.mod(time, PERIOD)
     clk = np.where((phase >= 0.5e-9) & (phase < 20.5e-9), VDD, 0.0)
     p1e = np.where((phase >= 4e-9) & (phase < 20.5e-9 + p1e_lag), VDD, 0.0)
+    p1eb = VDD - np.where((phase >= 4e-9) & (phase < 20.5e-9 + p1e_lag - 0.2e-9), VDD, 0.0)
     pd = np.where(time < pd_fall, VDD, 0.0)
     sample_index = np.floor((time - 23.5e-9) / PERIOD).astype(int) + 1
     vfb = np.array([vfb_by_sample[min(max(k, 0), count - 1)] for k in sample_index])
@@ -28,7 +29,8 @@ def synthetic_run(vfb_by_sample, codes_by_sample, valid_from, pd_fall=30e-9, p1e
             for bit in range(5):
                 err[bit, point] = VDD * ((word >> bit) & 1)
             valid[point] = VDD if source >= valid_from else 0.0
-    table = {"time": time, "v(clk)": clk, "v(pd)": pd, "v(vfb)": vfb, "v(xdut.p1e)": p1e, "v(valid)": valid}
+    table = {"time": time, "v(clk)": clk, "v(pd)": pd, "v(vfb)": vfb, "v(xdut.p1e)": p1e,
+             "v(xdut.p1eb)": p1eb, "v(valid)": valid}
     for bit in range(5):
         table[f"v(err{bit})"] = err[bit]
     return table
@@ -119,6 +121,30 @@ def test_missing_column_fails(tmp_path):
     path.write_text("time v(clk)\n0 0\n1e-9 1.8\n")
     with pytest.raises(PostError):
         codes_post.read_table(path)
+
+
+def test_vfb_read_before_the_sampling_edge_kick():
+    # P1E falls 1.5 ns after CLK and P1EB starts 0.2 ns ahead of it. VFB slews at 1 mV/ns
+    # and jumps by 20 mV once P1EB has started to rise. The read must take the value at the
+    # start of the edge, neither the CLK-fall value nor the kicked one.
+    codes = [0, 0, 0, 0]
+    table = synthetic_run(centres(codes), codes, valid_from=0, p1e_lag=1.5e-9)
+    time = table["time"]
+    phase = np.mod(time, PERIOD)
+    slope = np.where((phase > 19e-9) & (phase < 21.9e-9), (phase - 19e-9) * 1e6, 0.0)
+    kick = np.where((phase >= 21.9e-9) & (phase < 24e-9), 0.02, 0.0)
+    table["v(vfb)"] = table["v(vfb)"] + slope + kick
+    records = codes_post.judge(table)
+    # P1EB passes 10 % at about 21.8 ns and VFB is read 0.1 ns earlier
+    assert records[1]["vfb"] == pytest.approx(centres([0])[0] + 2.7e-3, abs=0.15e-3)
+
+
+def test_missing_p1eb_edge_fails():
+    codes = [0, 0, 0]
+    table = synthetic_run(centres(codes), codes, valid_from=0)
+    table["v(xdut.p1eb)"] = np.zeros_like(table["time"])
+    with pytest.raises(PostError):
+        codes_post.judge(table)
 
 
 def test_no_sampling_edge_fails():
