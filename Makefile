@@ -68,10 +68,10 @@ signoff: all
 RIPPLE_EDGES := $(shell seq -s, 0 2 38 | sed 's/[0-9]*/&e-9/g')
 
 ripple-sweep: all
-	signoff sim $(CONFIG) ripple_sweep --corner tt --at ripple_edge=$(RIPPLE_EDGES) --out build/signoff/ripple_sweep
+	signoff sim $(CONFIG) ripple_sweep --corner tt --at ripple_edge=$(RIPPLE_EDGES) -j 2 --out build/signoff/ripple_sweep
 
 thresholds: all
-	signoff sim $(CONFIG) thresholds --corner tt --at threshold_tap=1,8,16,24,31 --out build/signoff/thresholds
+	signoff sim $(CONFIG) thresholds --corner tt --at threshold_tap=1,8,16,24,31 -j 2 --out build/signoff/thresholds
 
 ladder-corners: all
 	signoff sim $(CONFIG) ladder --corner ss_cold,ff_cold,tt --out build/signoff/ladder
