@@ -19,6 +19,10 @@ CODE_MAX = 15
 ERR_BITS = ["v(err0)", "v(err1)", "v(err2)", "v(err3)", "v(err4)"]
 REQUIRED = ["time", "v(clk)", "v(pd)", "v(vfb)", "v(xdut.p1e)", "v(xdut.p1eb)", "v(valid)"] + ERR_BITS
 
+POWERUP_COLUMNS = ["v(vdd)"] + [f"v(xdut.xlogic.count_{bit})" for bit in range(4)]
+# Sequencer states that a power-up deck starts from: (count, VALID).
+POWERUP_STARTS = {"zero": (0, False), "full": (10, True)}
+
 SWEEP_COLUMNS = ["v(xdut.t16)", "v(vfb_src)"]
 SWEEP_SETTLE_SAMPLES = 3
 THRESHOLD_SETTLE_SAMPLES = 3
@@ -50,18 +54,28 @@ def decode(bits):
     return value - 32 if value >= 16 else value
 
 
+def levels(table, supply):
+    """Signals as shares of the supply: of v(vdd) where the run saved it, else of the CLK peak."""
+    if "v(vdd)" in table:
+        vdd = table["v(vdd)"]
+        if np.min(vdd) < 0.5:
+            raise PostError(f"VDD falls to {np.min(vdd):.3f} V, too low to read logic levels")
+        return lambda name: table[name] / vdd
+    return lambda name: table[name] / supply
+
+
 def judge(table, vref=VREF, lsb=LSB, valid_only=True):
     """Return one record per sampling instant whose code was registered inside the run."""
     time = table["time"]
     supply = float(np.max(table["v(clk)"]))
     if supply < 1.0:
         raise PostError(f"CLK never rises above 1 V (peak {supply:.3f} V)")
-    half = supply / 2
-    clock_falls = crossings(time, table["v(clk)"], half, falling=True)
-    samples = crossings(time, table["v(xdut.p1e)"], half, falling=True)
+    level = levels(table, supply)
+    clock_falls = crossings(time, level("v(clk)"), 0.5, falling=True)
+    samples = crossings(time, level("v(xdut.p1e)"), 0.5, falling=True)
     if len(samples) == 0:
         raise PostError("P1E never falls")
-    edge_starts = crossings(time, table["v(xdut.p1eb)"], EDGE_START * supply, falling=False)
+    edge_starts = crossings(time, level("v(xdut.p1eb)"), EDGE_START, falling=False)
     records = []
     for sample in samples:
         later = clock_falls[clock_falls > sample + REGISTER_GUARD]
@@ -70,8 +84,8 @@ def judge(table, vref=VREF, lsb=LSB, valid_only=True):
         read = later[0] + READ_DELAY
         if read > time[-1]:
             continue
-        bits = [int(np.interp(read, time, table[name]) > half) for name in ERR_BITS]
-        valid = np.interp(read, time, table["v(valid)"]) > half
+        bits = [int(np.interp(read, time, level(name)) > 0.5) for name in ERR_BITS]
+        valid = np.interp(read, time, level("v(valid)")) > 0.5
         # Read VFB just before P1EB starts to rise, ahead of the top-plate switches opening.
         # From there on the sampling edge kicks VFB through the still-closed P1 gates, and the
         # held sample does not see that kick.
@@ -151,6 +165,26 @@ def threshold(table, records):
     return tap, volts
 
 
+def sequencer_start(table):
+    """Count and VALID of the sequencer at the first time point, as the deck's .ic set them."""
+    missing = [name for name in POWERUP_COLUMNS if name not in table]
+    if missing:
+        raise PostError(f"missing columns {' '.join(missing)}")
+    vdd = table["v(vdd)"][0]
+    bits = [int(table[f"v(xdut.xlogic.count_{bit})"][0] > vdd / 2) for bit in range(4)]
+    count = sum(bit << index for index, bit in enumerate(bits))
+    return count, bool(table["v(valid)"][0] > vdd / 2)
+
+
+def supply_at_valid(table):
+    """VDD where VALID first rises, in V."""
+    time = table["time"]
+    rises = crossings(time, table["v(valid)"] / table["v(vdd)"], 0.5, falling=False)
+    if len(rises) == 0:
+        return None
+    return float(np.interp(rises[0], time, table["v(vdd)"]))
+
+
 def print_table(records):
     print(f"{'sample/ns':>10} {'VFB/V':>9} {'expected':>8} {'code':>5} {'valid':>5}")
     for record in records:
@@ -161,7 +195,9 @@ def print_table(records):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["convert", "ripple", "wakeup", "sweep", "threshold"])
+    parser.add_argument("bench", choices=["convert", "ripple", "wakeup", "powerup", "sweep", "threshold"])
+    parser.add_argument("--start", choices=sorted(POWERUP_STARTS),
+                        help="powerup: the sequencer state that the deck starts from")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--file", default="codes.txt")
     parser.add_argument("--table", action="store_true", help="print every judged code")
@@ -189,6 +225,17 @@ def main(argv=None):
             if missing:
                 raise PostError(f"missing columns {' '.join(missing)}")
             print(f"tap_vfb_error_mv = {tap_error(table, records) * 1e3:.3f}")
+        if args.bench == "powerup":
+            if args.start is None:
+                raise PostError("powerup needs --start")
+            start = sequencer_start(table)
+            if start != POWERUP_STARTS[args.start]:
+                raise PostError(f"the sequencer starts at count {start[0]}, VALID {int(start[1])}, "
+                                f"not as --start {args.start} expects")
+            supply = supply_at_valid(table)
+            if supply is None:
+                raise PostError("VALID never rises")
+            print(f"vdd_at_valid_v = {supply:.3f}")
         if args.table:
             print_table(every)
         errors = sum(record["code"] != record["expected"] for record in records)

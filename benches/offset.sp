@@ -64,8 +64,8 @@ cvcmlload vcml 0 9p
 vtap taps 0 0.8
 xrtap taps tap 0 sky130_fd_pr__res_high_po w=1 l=3.1
 xctap tap 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1
-* step VFB by 0.6 mV a cycle with 1 ns ramps in P2, from 9 mV below the tap
-.param vstart=-9m vstep=0.6m tfirst=110n
+* step VFB by 0.75 mV a cycle with 1 ns ramps in P2, from 15 mV below the tap
+.param vstart=-15m vstep=0.75m tfirst=110n
 bfbs fbs 0 v = 0.8 + vstart + vstep * (floor(max(time - tfirst, 0) / 40n) + min(1, max(time - tfirst, 0) / 1n - 40 * floor(max(time - tfirst, 0) / 40n)))
 xrfb fbs vfb 0 sky130_fd_pr__res_high_po w=1 l=3.1
 
@@ -76,11 +76,11 @@ cload_d d 0 5f
 .control
 set num_threads=1
 save v(vdd) v(d) v(lat)
-tran 0.2n 1400n
+tran 0.5n 1800n
 
 * read D after the decision on each step, the first step is sampled at 100 ns
 let half = v(vdd)[1] / 2
-let nstep = 31
+let nstep = 41
 let decision = 0 * vector(nstep)
 let missing = 0
 let k = 0
@@ -98,22 +98,29 @@ while k < nstep
 end
 print decision
 
-* take the threshold halfway across the one flip from 0 to 1
+* take the threshold from the count of low decisions, which is halfway across the flip
+* when there is one flip, and the middle of the toggling when the decisions near the
+* threshold toggle (the previous decision leaves some memory)
 let flips = 0
-let kflip = -1
-let k = 1
+let zeros = 0
+let k = 0
 while k < nstep
-  if decision[k] - decision[k - 1] <> 0
-    let flips = flips + 1
-    let kflip = k
+  if decision[k] = 0
+    let zeros = zeros + 1
+  end
+  if k > 0
+    if decision[k] - decision[k - 1] <> 0
+      let flips = flips + 1
+    end
   end
   let k = k + 1
 end
-if missing = 0 & flips = 1 & decision[0] = 0 & decision[nstep - 1] = 1
-  let offset = -9 + 0.6 * (kflip - 0.5)
+if missing = 0 & decision[0] = 0 & decision[nstep - 1] = 1
+  let offset = -15 + 0.75 * (zeros - 0.5)
   echo "offset_mv = $&offset"
+  echo "offset: $&flips changes of decision across the sweep"
 else
-  echo "offset: no single flip inside the sweep (flips $&flips, missing $&missing)"
+  echo "offset: the sweep does not start low and end high (missing $&missing)"
 end
 .endc
 .end

@@ -1,6 +1,7 @@
 hemwin thresholds: one tap's comparator in the array, VFB stepped in 0.25 mV
 
-.param threshold_tap=16
+.param tap_index={threshold_tap}
+.param tap_volts={0.72 + 0.005 * tap_index}
 .include $ROOT/benches/hemwin_fixture.inc
 .include $ROOT/benches/threshold_vfb.inc
 

@@ -71,6 +71,24 @@ Start-up overshoot of five to ten times the nominal current
    mirror gate and a second weak kick to the nfet gate, and t_start_ns fell from 244 to 421 ns to 146 to
    317 ns over the corners (startup bench).
 
+VFB two to four millivolts short of its source at the sampling instant
+   At the start of P1 the 31 sampling capacitors move from their taps to VFB with their top plates on
+   VCMI, so a full-scale VFB step dumps about 0.2 pC into VCMI. With 3.2 pF there VCMI jumped by about
+   35 mV and recovered through the follower with a time constant of about 15 ns, and the current that
+   this recovery drew through the capacitors held VFB 2 to 4 mV short of its source at the end of P1
+   (convert bench at tt, and a linear RC model of the 1 kohm source, the capacitors and the follower).
+   VCMI now has 12.8 pF (four 40 um MIM squares), and the convert bench at tt went from 14 to 6 wrong
+   codes.
+
+Latch reset kicked VCML by 0.36 V
+   The latch reset at the rise of P1E kicks all 62 latch inputs at once through the gates of the large
+   latch input pair, and with 3.2 pF VCML jumped by about 0.36 V. The offset capacitors carried the jump
+   onto the preamplifier outputs, which cut off the diode loads, and the outputs still held 2 to 4 %
+   of the previous decision when P1E fell (whole-circuit probe at tt, comparator 31: up to 18 mV at the
+   preamplifier output after a 150 mV step, about 5.6 mV at the input). VCML now has 12.8 pF too, and
+   the convert bench at tt went from 4 to 2 wrong codes. A second equalizer across the latch inputs
+   was tried first and did not help (6 wrong codes against 4).
+
 Comparator
 ----------
 
@@ -110,6 +128,24 @@ Offset of 4.2 mV (3 sigma) against a 3.0 mV limit, first attempt
    bench), and the two larger shares need more preamplifier gain and settling, which is the next
    attempt.
 
+Power-down current of 3.5 uA at ss, 1.62 V and 85 C
+   A split of the supply by block (scratch copy of the top level with a zero-volt source on each
+   block's VDD) showed 2.9 uA in the array, still falling through the window. In power-down the diode
+   loads charged the preamplifier outputs in weak inversion for microseconds, and once those were held,
+   the latch inputs, kicked above VDD, sank and drew their charge through the offset capacitors from
+   the held outputs. A pfet now holds each preamplifier output at VDD in power-down and an nfet holds
+   each latch input at VSS, from a local inverter of PDB. The pd bench gave 0.66 uA at ss_hot, 1.62 V
+   and 0.62 uA at ff, 1.98 V, 85 C, about a fifth of it the ladder charging towards VRP.
+
+Ladder bent by the switched parasitics of the comparators
+   The threshold reads at tt gave -1.06 mV at tap 1 and -1.83 mV at tap 8 (make thresholds, the
+   design before the fixes below). Each comparator's sampling branch takes about 12 fF times its
+   tap-to-VFB difference from the tap every cycle (the input pair's gate in series with the sampling
+   capacitor, and the switch junctions), which bends the ladder by up to 6 mV at tap 16 after a long
+   stay at a window end (hand sum over the ladder's transfer resistances). The segments are now
+   1.5 kohm and the input pair is drawn at W = 1 um, L = 0.25 um, whose offset the output offset
+   storage removes; the convert bench at tt went from 6 to 4 wrong codes.
+
 Logic
 -----
 
@@ -135,5 +171,7 @@ Whole-circuit runs took over 20 CPU minutes for 1.3 us
 VFB read off at the sampling instant
    The code judge read VFB where P1E crossed half the supply. By then the phase edges had already kicked
    VFB by up to 30 mV through the P1 gates, which were still closed, so correct codes were judged wrong.
-   The judge now reads VFB at the CLK fall that starts the sampling edge, so the kick counts as the
-   converter's own error.
+   The judge then read VFB at the CLK fall that starts the sampling edge, but the generator's delay puts
+   P1EB's first movement a few nanoseconds later, and VFB had not finished settling from its own step in
+   between. The judge now reads VFB 0.1 ns before P1EB passes 10 % of the supply, where the sampling edge
+   begins, so the kick that follows counts as the converter's own error.

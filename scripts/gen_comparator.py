@@ -40,12 +40,14 @@ GROUPS = [
         + [("MNZ2D", NL, "INM", "P1EB", "INM", "VSS", 0.42, 0.15, "equal to the signal side dummy"),
            ("MPZ2D", PL, "INM", "P1E", "INM", "VDD", 0.42, 0.35, "equal to the signal side dummy")]),
     ("preamplifier", [
-        ("M1", N, "OUTA", "INP", "TAILN", "VSS", 2, 0.5, "agreed pair size, 6 uA near weak inversion for gm"),
-        ("M2", N, "OUTB", "INM", "TAILN", "VSS", 2, 0.5, "agreed pair size"),
+        ("M1", N, "OUTA", "INP", "TAILN", "VSS", 1, 0.25, "small gate, so that the top plate's share of the tap charge stays low; its offset is stored"),
+        ("M2", N, "OUTB", "INM", "TAILN", "VSS", 1, 0.25, "equal to M1"),
         ("M3", PL, "OUTA", "OUTA", "VDD", "VDD", S["pw"], S["pl"], "low Vt diode, W/L of 0.6 trades gain of 4 to 5 against headroom at ss_cold"),
         ("M4", PL, "OUTB", "OUTB", "VDD", "VDD", S["pw"], S["pl"], "equal to M3"),
         ("M5", N, "TAILN", "VBN", "VSS", "VSS", 4, 1, "agreed tail, 4x the W=1 L=1 bias diode gives 12 uA"),
-        ("ME1", NL, "OUTA", "EQ", "OUTB", "VSS", 0.84, 0.15, "one symmetric equalizer, clears the last decision at the start of P1E")]),
+        ("ME1", NL, "OUTA", "EQ", "OUTB", "VSS", 0.84, 0.15, "one symmetric equalizer, clears the last decision at the start of P1E"),
+        ("MP5", P, "OUTA", "PDB", "VDD", "VDD", 0.42, 0.18, "holds OUTA at VDD in power-down, else the diode load charges it in weak inversion for microseconds; L=0.18 against leakage"),
+        ("MP6", P, "OUTB", "PDB", "VDD", "VDD", 0.42, 0.18, "equal to MP5")]),
     ("equalizer delay", [
         ("MD1", N, "DL1", "P1E", "VSS", "VSS", 0.42, S["eqd_l"], "long channel sets the pulse, 1 to 4 ns over corners"),
         ("MD2", P, "DL1", "P1E", "VDD", "VDD", 0.42, S["eqd_l"], "long channel sets the pulse"),
@@ -64,6 +66,11 @@ GROUPS = [
         + tg("Z4", "LB", "VCML", "P1E", "P1EB", S["lw"], "equal to the signal side")
         + [("MNZ4D", NL, "LB", "P1EB", "LB", "VSS", 0.42, 0.15, "half-width dummy"),
            ("MPZ4D", PL, "LB", "P1E", "LB", "VDD", 0.42, 0.35, "half-width dummy")]),
+    ("power-down hold", [
+        ("MQ1", N, "PDL", "PDB", "VSS", "VSS", 0.42, 0.15, "local inverter, makes the active-high PD from PDB"),
+        ("MQ2", P, "PDL", "PDB", "VDD", "VDD", 0.42, 0.18, "local inverter, L=0.18 against leakage"),
+        ("MQ3", N, "LA", "PDL", "VSS", "VSS", 0.42, 0.5, "holds LA low in power-down, so COSA stops discharging into the held OUTA; L=0.5 keeps its leakage off LA in operation"),
+        ("MQ4", N, "LB", "PDL", "VSS", "VSS", 0.42, 0.5, "equal to MQ3")]),
     ("latch", [
         ("ML1", N, "XA", "LA", "LT", "VSS", S["lin_w"], S["lin_l"], "large area, its mismatch is divided by the preamplifier alone"),
         ("ML2", N, "XB", "LB", "LT", "VSS", S["lin_w"], S["lin_l"], "equal to ML1"),

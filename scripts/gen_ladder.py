@@ -4,9 +4,9 @@
 import sys
 
 TAPS = 31
-SEGMENT_LENGTH = 7.47
-HIGH_END_LENGTH = 3.13
-LOW_END_LENGTH = 2.92
+SEGMENT_LENGTH = 5.30
+HIGH_END_LENGTH = 0.95
+LOW_END_LENGTH = 0.73
 RESISTOR_WIDTH = 1.41
 CAP_SIDE = 11
 
@@ -80,11 +80,11 @@ def build():
     for index in range(TAPS + 1):
         bottom, top = nodes[index], nodes[index + 1]
         if index == 0:
-            length, reason = LOW_END_LENGTH, "0.95 kohm, one segment less the source and switch"
+            length, reason = LOW_END_LENGTH, "0.45 kohm, one segment less the source and switch"
         elif index == TAPS:
-            length, reason = HIGH_END_LENGTH, "1 kohm, one segment less the source"
+            length, reason = HIGH_END_LENGTH, "0.5 kohm, one segment less the source"
         else:
-            length, reason = SEGMENT_LENGTH, "2 kohm segment, 2.5 uA for 5 mV"
+            length, reason = SEGMENT_LENGTH, "1.5 kohm segment, 3.3 uA for 5 mV"
         text += resistor(1000 * index, 1000, f"R{index}", top, bottom, length, reason)
 
     # decoupling on every tap and both ends

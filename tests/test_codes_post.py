@@ -208,3 +208,68 @@ def test_threshold_without_flip_fails():
     table, records = threshold_run(16, 10, offsets)
     with pytest.raises(PostError):
         codes_post.threshold(table, records)
+
+
+def write_table(path, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def powerup_run(start_count, start_valid, valid_from=4, vdd_from=1.2):
+    """A run whose every level follows a VDD that ramps from vdd_from to 1.8 V over the run."""
+    codes = [0, 7, -8, 3, -4, 12, -13, 1]
+    table = synthetic_run(centres(codes), codes, valid_from=valid_from)
+    time = table["time"]
+    vdd = vdd_from + (VDD - vdd_from) * time / time[-1]
+    for name in ["v(clk)", "v(pd)", "v(xdut.p1e)", "v(xdut.p1eb)", "v(valid)"] + codes_post.ERR_BITS:
+        table[name] = table[name] * vdd / VDD
+    table["v(pd)"] = np.zeros(len(time))
+    for bit in range(4):
+        high = (start_count >> bit) & 1
+        table[f"v(xdut.xlogic.count_{bit})"] = vdd * high
+    if start_valid:
+        table["v(valid)"][0] = vdd[0]
+    table["v(vdd)"] = vdd
+    return table
+
+
+def test_powerup_known_answer(tmp_path, capsys):
+    table = powerup_run(0, False)
+    write_table(tmp_path / "codes.txt", table)
+    assert codes_post.main(["powerup", "--start", "zero", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "code_errors = 0" in out
+    # Sample 4 falls at 180.5 ns and is registered by the CLK fall at 220.5 ns; VALID rises with it
+    rise = 221.5e-9
+    expected = 1.2 + 0.6 * rise / table["time"][-1]
+    printed = float(out.split("vdd_at_valid_v = ")[1].split()[0])
+    assert abs(printed - expected) < 0.01
+
+
+def test_powerup_levels_follow_vdd():
+    # At a low supply a high bit sits below half the CLK peak; it must still read high.
+    table = powerup_run(0, False, valid_from=0, vdd_from=0.8)
+    records = codes_post.judge(table)
+    assert records and all(record["code"] == record["expected"] for record in records)
+
+
+def test_powerup_wrong_start_fails(tmp_path):
+    write_table(tmp_path / "codes.txt", powerup_run(0, False))
+    assert codes_post.main(["powerup", "--start", "full", "--dir", str(tmp_path)]) == 1
+    write_table(tmp_path / "codes.txt", powerup_run(10, True))
+    assert codes_post.main(["powerup", "--start", "zero", "--dir", str(tmp_path)]) == 1
+    assert codes_post.main(["powerup", "--start", "full", "--dir", str(tmp_path)]) == 0
+
+
+def test_powerup_without_valid_or_vdd_fails(tmp_path):
+    table = powerup_run(0, False, valid_from=99)
+    write_table(tmp_path / "codes.txt", table)
+    assert codes_post.main(["powerup", "--start", "zero", "--dir", str(tmp_path)]) == 1
+    table = powerup_run(0, False)
+    del table["v(vdd)"]
+    write_table(tmp_path / "codes.txt", table)
+    assert codes_post.main(["powerup", "--start", "zero", "--dir", str(tmp_path)]) == 1

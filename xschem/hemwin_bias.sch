@@ -164,10 +164,10 @@ C {lab_pin.sym} 6000 1970 0 1 {name=l26p lab=VR}
 C {lab_pin.sym} 6000 2030 0 1 {name=l26m lab=VSS}
 C {lab_pin.sym} 5980 2000 0 0 {name=l26b lab=VSS}
 T {34 kohm, with the native diodes stands in for the tail, its drop tracks the tail VDSAT} 6060 1920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 7000 2000 0 0 {name=C2 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7000 2000 0 0 {name=C2 model=cap_mim_m3_1 W=40 L=40 MF=4 spiceprefix=X}
 C {lab_pin.sym} 7000 1970 0 1 {name=l27a lab=VCMI}
 C {lab_pin.sym} 7000 2030 0 1 {name=l27b lab=VSS}
-T {3.2 pF on the follower output, takes the first share of each P1E kick} 7060 1920 0 0 0.2 0.2 {}
+T {12.8 pF on the follower output: a full-scale VFB step moves VCMI by about 7 mV, and its slow recovery then leaves VFB within 1 mV of its source at the end of P1} 7060 1920 0 0 0.2 0.2 {}
 T {BIASOK detector} 4000 2750 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 3000 0 0 {name=MP16 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 2970 0 1 {name=l34s lab=VDD}
@@ -331,10 +331,10 @@ C {lab_pin.sym} 6980 5000 0 0 {name=lmn33b lab=PD}
 C {lab_pin.sym} 7020 5030 0 1 {name=lmn33c lab=VSS}
 C {lab_pin.sym} 7020 5000 0 1 {name=lmn33d lab=VSS}
 T {holds VCML low in power-down} 7060 4920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 8000 5000 0 0 {name=C3 model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 8000 5000 0 0 {name=C3 model=cap_mim_m3_1 W=40 L=40 MF=4 spiceprefix=X}
 C {lab_pin.sym} 8000 4970 0 1 {name=l33a lab=VCML}
 C {lab_pin.sym} 8000 5030 0 1 {name=l33b lab=VSS}
-T {3.2 pF on the follower output, takes the first share of each latch kick} 8060 4920 0 0 0.2 0.2 {}
+T {12.8 pF on the follower output: the latch reset at the rise of P1E kicks all 62 latch inputs at once, and a smaller capacitor let VCML jump by 0.36 V, which cut off the preamplifier loads through the offset capacitors} 8060 4920 0 0 0.2 0.2 {}
 T {VCMI follower} 0 2550 0 0 0.4 0.4 {}
 T {A native follower copies VCMR onto VCMI and drives the array in both directions. MN40 runs at the follower density and carries the replica current, so the two VGS cancel. Native devices have a large drain sensitivity, so RGI puts 0.17 V more VDS on MN40 and the cascode MN48 holds the follower drain near that, away from VDD.} 0 2620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=MP42 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
