@@ -5,9 +5,10 @@ hemwin ripple: five middle codes under a 3.125 MHz supply square wave
 
 * supply ripple
 * The trough sits on the corner supply at 1.62 V and 50 mV below it elsewhere. Both edges
-* land 4 ns before a sampling instant (ripple_edge, see the phase sweep in the design notes).
+* start 20 ns into the clock period, about 1.4 ns before a sampling instant: the phase with the
+* largest tap-to-VFB error in the phase sweep (make ripple-sweep at tt, see the design notes).
 .param ripple_low={vdd < 1.63 ? vdd : vdd - 0.05}
-.param ripple_edge=16n
+.param ripple_edge=20n
 Vsupply vdd 0 pulse({ripple_low} {ripple_low + 0.1} {ripple_edge} 2n 2n 158n 320n)
 
 * clock and power-down

@@ -146,6 +146,33 @@ Ladder bent by the switched parasitics of the comparators
    1.5 kohm and the input pair is drawn at W = 1 um, L = 0.25 um, whose offset the output offset
    storage removes; the convert bench at tt went from 6 to 4 wrong codes.
 
+Wrong codes at typical after the largest steps, three attempts
+   The function bench at tt (signoff sim convert --corner tt, schematic) is still not free of wrong
+   codes. The wrong codes come after the largest VFB steps and after the rests at the window ends, and
+   always lie on the side of the step: the comparator that decides sees VFB 4 to 5 mV further along the
+   step than VFB is at the sampling instant. A whole-circuit probe at tt read the preamplifier output
+   at the end of P1E and found 2 to 4 % of the previous decision stored there.
+   Attempt 1 took VCMI to 12.8 pF (14 to 6 wrong codes). Attempt 2 drew the ladder at 1.5 kohm and the
+   input pair smaller (6 to 4). Attempt 3 took VCML to 12.8 pF (4 to 2). Further variants, each run
+   once in the same bench at tt, did not help: a second equalizer across the latch inputs (6), offset
+   capacitors of 75 fF (3), the same with an equalizer 2 um wide (6), an equalizer pulse twice as long
+   (8, and 9 with 75 fF), sampling capacitors of 60 fF (7), and diode loads of W = 0.42, 0.5, 0.6, 1.26
+   and 1.68 um against the 0.84 um drawn (7, 5, 1, 5 and 8 wrong codes; the 1.68 um loads also gave a
+   three-sigma offset of 11.9 mV over 10 samples at tt). The count moves
+   by several codes for small changes, so the design keeps the drawn loads, with 2 wrong codes, and
+   the row stays open. The next step is a preamplifier whose output settles in the auto-zero phase
+   with margin, so that no decision is carried into the next sample.
+
+Supply ripple phase sweep
+   make ripple-sweep (schematic, tt, 2026-12-25) moves both edges of the 100 mV supply square wave
+   across the clock period in 2 ns steps, with the converter awake from the operating point and five
+   middle codes, and reads the middle tap against VFB at each sampling instant. The worst deviation
+   was 10.2 mV with the edge at 0 ns, rising to 14.0 mV with the edge at 20 ns, just before the
+   sampling instant, and 12.2 to 12.8 mV beyond it; 3 to 7 of the 12 judged codes were wrong at every
+   phase. The ripple deck now puts its edges at 20 ns. The deviation is far above the 0.5 mV of the
+   ripple budget line, so the ripple rows stay open; the carried decision of the function rows adds to
+   it.
+
 Logic
 -----
 

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by readers who had only the specification and the plan.
-They worked concrete cases by hand arithmetic and small numeric models. A second reading of the plan added
-the cases R1 to R5. The table keeps each failing case, its severity, the fix taken into the design, the test
-or run that covers it, and where it stands now. A case marked open is also listed in ``signoff/pending``.
+The plan's design review lists the cases O1 to O5, L1 to L5 and B1 to B4, and a second reading of the plan
+added the cases R1 to R5. This table keeps each case as it holds for hemwin, its severity, the fix taken
+into the design, and the test or run that covers it with where it stands. Figures name their run and
+come from schematic simulations. A case that is still open is also listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -23,115 +23,115 @@ or run that covers it, and where it stands now. A case marked open is also liste
      - serious
      - MIM on every tap, sized against the ladder's wake-up settling; VCMI referred to VSS; a code-centre
        budget of 0.1 LSB each for static, settling, systematic, ripple and memory errors.
-     - STATUS_O1
+     - Taps carry 0.25 pF MIM each and VCMI and VCML are referred to VSS. The ripple row runs in CI at every corner and is open: 18 wrong codes at tt, 17 to 40 over the corners (signoff run of 2026-12-25). The ripple phase sweep (make ripple-sweep, tt) is in the design notes.
    * - O2
      - Standard-threshold diode loads at ss_hot and ss_cold with VCMI at 0.95 V leave the input pair with
        no VDS, so its gain collapses and the latch offset is not divided.
      - serious
      - Diode loads in pfet_01v8_lvt; VCMI from a replica of the preamplifier.
-     - STATUS_O2
+     - Open for the gain. make comparator-op (schematic, 2026-12-25): input pair VDS - VDSAT 0.124 V at ss_hot and 0.204 V at ss_cold, tail 0.065 V and 0.067 V, preamplifier gain 3.14 and 3.33.
    * - O3
      - COS was released 1.5 ns after P1E while the preamplifier still answered the P1E charge, which bows
        the thresholds by up to 5 mV.
      - serious
      - COS is released by P1E itself; balanced P1E switches with dummies, whose unstored mismatch has
        its own budget line.
-     - STATUS_O3
+     - COS is released by P1E itself, with half-width dummies. The function rows run at every corner and are open: 2 wrong codes at tt, up to 28 at ff_cold (signoff run of 2026-12-25).
    * - O4
      - With standard devices at ss_cold and 1.62 V the latch inverters never both conduct, so tau_r is
        0.2 to 0.5 ns.
      - serious
      - Cross-coupled pair in nfet_01v8_lvt and pfet_01v8_lvt.
-     - STATUS_O4
+     - Met. The regen bench runs at every corner: tau_r 59.7 to 124.6 ps, worst at ss_hot (signoff run of 2026-12-25).
    * - O5
      - A standard nfet PD switch at the VRN end is at threshold at ss_cold and adds several kohm that the
        end segment cannot absorb.
      - moderate
      - nfet_01v8_lvt switch under 0.2 kohm at ss_cold.
-     - STATUS_O5
+     - Met for the switch. make ladder-corners (schematic, 2026-12-25): taps 1, 16 and 31 within +0.12, +0.21 and +0.30 mV at ss_cold and +0.62, +0.01 and -0.60 mV at ff_cold.
    * - L1
      - The supply edge couples 2 to 12 fF per tap through well junctions and gates that are on, which is
        not common mode at the taps.
      - serious
      - As O1.
-     - STATUS_L1
+     - As O1.
    * - L2
      - With PD as the only reset, a slow supply ramp with PD low can start the sequencer at its terminal
        count and raise VALID over codes from an unbiased array.
      - serious
      - BIASOK joins PD in the logic's asynchronous reset, and stays low until the supply can convert.
-     - STATUS_L2
+     - BIASOK joins PD in the logic's reset. The powerup_zero and powerup_full benches ramp VDD slowly with PD low, starting the sequencer at zero and at its terminal count; both clear and raise VALID at 1.562 V at ss_cold, but 11 codes after VALID are wrong in each, the same errors as the function row there (signoff run of 2026-12-25). Open.
    * - L3
      - In power-down every SR latch sits with both inputs high from a symmetric operating point and draws
        1 to 3 mA.
      - moderate
      - PDB forces every SR latch to a defined state; the pd bench enters power-down from conversion.
-     - STATUS_L3
+     - Met. PDB holds every SR latch; the pd bench enters power-down from conversion and prints the smallest SR-latch output difference, the full supply at every corner (signoff run of 2026-12-25).
    * - L4
      - The bias start-up ran without its loads, but VBN carries 0.25 to 0.6 pF of tail gates and VCMI and
        VCML start from 0 V on MIM, so start-up takes about 280 ns more while the sequencer's count does
        not wait.
      - moderate
      - The startup bench carries the array's loads; the sequencer counts from BIASOK.
-     - STATUS_L4
+     - The startup bench carries the array's loads on VBN, VCMI and VCML (t_start at most 316.7 ns). The wakeup and convert benches judge every code after VALID; the project row wakeup_codes is open with 0 to 19 wrong codes over the corners (signoff run of 2026-12-25).
    * - L5
      - A plain inverter on CLK draws about 0.64 uA in power-down at ff, 1.98 V and 85 C.
      - moderate
      - The CLK input is a NAND whose enable device sits at the ground side, behind a glitch-free enable.
-     - STATUS_L5
+     - Met. The pd figure is taken with CLK running: at most 0.666 uA; with CLK stopped at most 0.18 uA (signoff run of 2026-12-25).
    * - B1
      - P2 fell at the strobe, so the tap gates opened while the latch decided, and their charge mismatch
        reached the decision (3 sigma of 3.4 mV).
      - serious
      - P2 ends 1.5 ns or more after LAT rises and 1 ns before P1E and P1 rise, at ff_cold and ss_cold;
        comparator benches run on the clock generator's own phases.
-     - STATUS_B1
+     - The offset and regen benches run the comparator on hemwin_clkgen's phases, with the other comparators' phase loads.
    * - B2
      - The latch line was divided by the preamplifier gain alone, without the input and COS dividers, and
        a diode-loaded output recovers slowly after a large VFB step.
      - serious
      - Latch line written as sigma / (A x input divider x COS divider); preamplifier memory has its own
        code-centre line, met by an equalizing switch at the start of P1E.
-     - STATUS_B2
+     - The convert bench steps the 32 code centres in a converging zig-zag with jumps up to 155 mV. The preamplifier still carries 2 to 4 % of the previous decision into the next sample, which is what the open function rows show (signoff run of 2026-12-25; design notes).
    * - B3
      - At about 5 CPU minutes per simulated microsecond, the benches fill about 30 minutes of CI on 8
        cores before any fault is planted.
      - serious
      - Circuit faults aimed at the comparator's short rows; CPU time of every deck logged in CI.
-     - STATUS_B3
+     - Whole-circuit decks take 2 to 42 CPU minutes each, the ff_cold ones the longest (ripple at ff_cold 41.7 minutes); the CPU time of every deck is logged by CI. CI does not fit in 30 minutes on 8 cores: the wall time is in the closing note of the issue. No circuit fault is planted yet (pending).
    * - B4
      - With 30 seeds, a true 3 sigma of 2.5 mV fails the 3.0 mV row at one corner 6 % of the time.
      - moderate
      - The comparator is designed for 3 sigma of 2.4 mV or less.
-     - STATUS_B4
+     - Open: 3 sigma of 6.55 mV at tt over 30 samples, and samples beyond the sweep at ss_hot and ss_cold (signoff run of 2026-12-25).
    * - R1
      - With a 1 ms supply ramp at ss and -40 C, BIASOK rose near 1.4 V and VALID followed 0.4 us later,
        so some 3000 codes were marked valid below 1.62 V.
      - serious
      - A supply detector gates BIASOK, with a trip that rises at cold and slow corners.
-     - STATUS_R1
+     - A supply detector gates BIASOK (trip 1.45 to 1.56 V over 30 mismatch samples at ss_cold, startup bench). Conversion down to the trip is not yet right at ss_cold: see L2. Open.
    * - R2
      - Comparator charge bends the ladder. A long stay at a window end followed by a step to the middle
        leaves up to 0.6 LSB one period later, which a scrambled sequence never shows.
      - serious
      - The convert bench rests six periods at each window end and then steps to the middle.
-     - STATUS_R2
+     - The convert bench rests six periods at each window end and steps to the middle; the ladder segments are 1.5 kohm and the input pair smaller. One of the two wrong codes at tt is the step after the rest at code 15 (signoff run of 2026-12-25). Open with the function rows.
    * - R3
      - No row holds the offset of the drawn comparator, so a layout coupling of 0.5 fF from P1E to one
        preamplifier input (about 9 mV) would pass every check.
      - serious
      - The drawn comparator's analog configuration carries the 3.0 mV offset row with its 30 samples
        and four corners, judged with the mean included.
-     - STATUS_R3
+     - Not built yet: the drawn comparator's analog configuration, with the offset row at its 30 samples and four corners on the extraction, judged with the mean included, is listed in signoff/pending.
    * - R4
      - A ladder left on in power-down draws 2.5 to 3.3 uA that VRP delivers and VRN absorbs, which a
        signed sum of the three supply currents cancels.
      - serious
      - The power-down figure adds the larger magnitude of the VRP and VRN currents to the VDD current.
-     - STATUS_R4
+     - Fixed in the measurement: the pd figure adds the larger of the VRP and VRN current magnitudes to the VDD current, with tests (tests/test_supply_post.py).
    * - R5
      - An offset search by alterparam and reset could draw new mismatch at every step and understate the
        spread.
      - serious
      - The offset is found within one transient, with VFB stepped in fine steps around the tap.
-     - STATUS_R5
+     - Already handled: the offset is found within one transient, VFB stepped in 0.75 mV steps around the tap, so each sample keeps its own mismatch.

@@ -19,7 +19,29 @@ supply steps arrive as common mode, and auto-zeroes its preamplifier by output o
 
 ## Results
 
-RESULTS_TABLE
+hemwin is a first cut: every block is drawn as transistors and converts, and every transistor row has its
+bench, but the comparator's offset and the wrong codes after large steps are still open, so sign-off ends
+in SIGNOFF OPEN with those rows listed in `signoff/pending`. Every figure below comes from the schematic
+(no layout is drawn yet), from `signoff run signoff/hemwin.toml` on 2026-12-25, the run that CI repeats;
+the worst corner is named.
+
+| row | limit | figure | corner | netlist | status |
+|---|---|---|---|---|---|
+| offset, 3 sigma over 30 samples | at most 3.0 mV | 6.55 mV at tt, 8.09 mV at ff_cold; 13 of 30 samples at ss_hot and 6 at ss_cold beyond +/-15 mV | every corner | schematic | open |
+| tau_r | at most 150 ps | 124.6 ps | ss_hot | schematic | met |
+| function_typical, wrong codes | 0 | 2 | tt | schematic | open |
+| function, wrong codes | 0 | 28 | ff_cold (2 to 28) | schematic | open |
+| function_conversions | at least 32 | 49 | ss_cold | schematic | met |
+| ripple, wrong codes | 0 | 40 | ff_cold (17 to 40) | schematic | open |
+| ripple_conversions | at least 50 | 53 | ss_cold | schematic | met |
+| wakeup | at most 1000 ns | 711.6 ns | ss_cold | schematic | met |
+| bias_startup | at most 1000 ns | 316.7 ns | ss_hot | schematic | met |
+| pd_current, 85 C | at most 2 uA | 0.666 uA | ss, 1.98 V | schematic | met (stretch 0.5 uA missed) |
+| power | at most 1.5 mW | 1.462 mW | tt | schematic | met |
+| model_agreement, logic rows | | not built | | | open |
+| wakeup_codes (project row, review L4) | 0 | 19 | ff_cold (0 to 19) | schematic | open |
+| powerup_from_zero, powerup_from_full (project rows, review L2 and R1) | 0 | 11 and 11, VALID at 1.562 V | ss_cold | schematic | open |
+| powerup_conversions (project row) | at least 15 | 27 | ss_cold | schematic | met |
 
 ## Use
 
