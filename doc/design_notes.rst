@@ -141,10 +141,15 @@ Ladder bent by the switched parasitics of the comparators
    The threshold reads at tt gave -1.06 mV at tap 1 and -1.83 mV at tap 8 (make thresholds, the
    design before the fixes below). Each comparator's sampling branch takes about 12 fF times its
    tap-to-VFB difference from the tap every cycle (the input pair's gate in series with the sampling
-   capacitor, and the switch junctions), which bends the ladder by up to 6 mV at tap 16 after a long
-   stay at a window end (hand sum over the ladder's transfer resistances). The segments are now
+   capacitor, and the switch junctions), which by a hand sum over the ladder's transfer resistances
+   bends the ladder by up to 6 mV at tap 16 after a long stay at a window end. The segments are now
    1.5 kohm and the input pair is drawn at W = 1 um, L = 0.25 um, whose offset the output offset
-   storage removes; the convert bench at tt went from 6 to 4 wrong codes.
+   storage removes; the convert bench at tt went from 6 to 4 wrong codes. The threshold reads of the
+   final design (make thresholds, tt, 2026-12-25) moved little: -1.10 mV at tap 1, -1.77 mV at tap 8,
+   -0.18 mV at tap 24, and the decisions at taps 16 and 31 toggle more than once across the 0.25 mV
+   steps, so the post script reads no threshold there. The bend is therefore not the main part of
+   these errors; the carried decision below is the better candidate, and the threshold errors stay
+   open with the function rows.
 
 Wrong codes at typical after the largest steps, three attempts
    The function bench at tt (signoff sim convert --corner tt, schematic) is still not free of wrong

@@ -23,7 +23,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - serious
      - MIM on every tap, sized against the ladder's wake-up settling; VCMI referred to VSS; a code-centre
        budget of 0.1 LSB each for static, settling, systematic, ripple and memory errors.
-     - Taps carry 0.25 pF MIM each and VCMI and VCML are referred to VSS. The ripple row runs in CI at every corner and is open: 18 wrong codes at tt, 17 to 40 over the corners (signoff run of 2026-12-25). The ripple phase sweep (make ripple-sweep, tt) is in the design notes.
+     - Taps carry 0.25 pF MIM each and VCMI and VCML are referred to VSS. The ripple row runs in CI at every corner and is open: 26 wrong codes at tt, 16 to 36 over the corners (signoff run of 2026-12-25). The ripple phase sweep (make ripple-sweep, tt) put the ripple deck's edges at the worst phase, 20 ns. make thresholds (tt, no mismatch, 2026-12-25) read -1.10 mV at tap 1, -1.77 mV at tap 8 and -0.18 mV at tap 24, and the decisions at taps 16 and 31 toggle, so no threshold is read there (design notes).
    * - O2
      - Standard-threshold diode loads at ss_hot and ss_cold with VCMI at 0.95 V leave the input pair with
        no VDS, so its gain collapses and the latch offset is not divided.
@@ -98,7 +98,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
        cores before any fault is planted.
      - serious
      - Circuit faults aimed at the comparator's short rows; CPU time of every deck logged in CI.
-     - Whole-circuit decks take 2 to 42 CPU minutes each, the ff_cold ones the longest (ripple at ff_cold 41.7 minutes); the CPU time of every deck is logged by CI. CI does not fit in 30 minutes on 8 cores: the wall time is in the closing note of the issue. No circuit fault is planted yet (pending).
+     - Whole-circuit decks take 2 to 42 CPU minutes each, the ff_cold ones the longest (ripple at ff_cold 41.7 minutes); the CPU time of every deck is logged by CI. CI does not fit in 30 minutes on 8 cores: its signoff run took 3671 s of wall time on 8 cores (2026-12-25), set by the ff_cold decks. No circuit fault is planted yet (pending).
    * - B4
      - With 30 seeds, a true 3 sigma of 2.5 mV fails the 3.0 mV row at one corner 6 % of the time.
      - moderate

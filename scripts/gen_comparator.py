@@ -25,6 +25,12 @@ def tg(prefix, a, b, gn, gp, w, why):
     return [(f"MN{prefix}", NL, a, gn, b, "VSS", w, 0.15, why),
             (f"MP{prefix}", PL, a, gp, b, "VDD", w, 0.35, why)]
 
+def held_switch(prefix, node, ref, why, dummy_why):
+    """A P1E transmission gate from node to ref, with half-width dummies on node."""
+    return tg(prefix, node, ref, "P1E", "P1EB", S["lw"], why) + [
+        (f"MN{prefix}D", NL, node, "P1EB", node, "VSS", 0.42, 0.15, dummy_why),
+        (f"MP{prefix}D", PL, node, "P1E", node, "VDD", 0.42, 0.35, dummy_why)]
+
 GROUPS = [
     ("input switches", tg("S1", "BS", "VFB", "P1", "P1B", 1, "low Vt, 1 um keeps the gate near 20 kohm at ss_cold")
         + tg("S2", "BS", "TAP", "P2", "P2B", 1, "low Vt, equal to the VFB gate so both paths load the tap alike")
@@ -33,16 +39,14 @@ GROUPS = [
     ("sampling capacitors", [
         ("CS", "cap", "INP", "BS", S["cs"], S["cs"], "about 90 fF, bottom plate on the driven side, kT/C and input divider"),
         ("CR", "cap", "INM", "BR", S["cs"], S["cs"], "equal to CS so feed-through and supply steps are common mode")]),
-    ("auto-zero switches", tg("Z1", "INP", "VCMI", "P1E", "P1EB", S["lw"], "balanced low Vt gate, 0.84 um so a half-width dummy exists")
-        + [("MNZ1D", NL, "INP", "P1EB", "INP", "VSS", 0.42, 0.15, "half-width dummy takes the channel charge back"),
-           ("MPZ1D", PL, "INP", "P1E", "INP", "VDD", 0.42, 0.35, "half-width dummy takes the channel charge back")]
-        + tg("Z2", "INM", "VCMI", "P1E", "P1EB", S["lw"], "equal to the signal side")
-        + [("MNZ2D", NL, "INM", "P1EB", "INM", "VSS", 0.42, 0.15, "equal to the signal side dummy"),
-           ("MPZ2D", PL, "INM", "P1E", "INM", "VDD", 0.42, 0.35, "equal to the signal side dummy")]),
+    ("auto-zero switches",
+        held_switch("Z1", "INP", "VCMI", "balanced low Vt gate, 0.84 um so a half-width dummy exists",
+                    "half-width dummy takes the channel charge back")
+        + held_switch("Z2", "INM", "VCMI", "equal to the signal side", "equal to the signal side dummy")),
     ("preamplifier", [
         ("M1", N, "OUTA", "INP", "TAILN", "VSS", 1, 0.25, "small gate, so that the top plate's share of the tap charge stays low; its offset is stored"),
         ("M2", N, "OUTB", "INM", "TAILN", "VSS", 1, 0.25, "equal to M1"),
-        ("M3", PL, "OUTA", "OUTA", "VDD", "VDD", S["pw"], S["pl"], "low Vt diode, W/L of 0.6 trades gain of 4 to 5 against headroom at ss_cold"),
+        ("M3", PL, "OUTA", "OUTA", "VDD", "VDD", S["pw"], S["pl"], "low Vt diode, W/L of 0.6 gives a gain of about 3.3 at ss_cold; loads of 0.42 to 1.68 um gave more wrong codes"),
         ("M4", PL, "OUTB", "OUTB", "VDD", "VDD", S["pw"], S["pl"], "equal to M3"),
         ("M5", N, "TAILN", "VBN", "VSS", "VSS", 4, 1, "agreed tail, 4x the W=1 L=1 bias diode gives 12 uA"),
         ("ME1", NL, "OUTA", "EQ", "OUTB", "VSS", 0.84, 0.15, "one symmetric equalizer, clears the last decision at the start of P1E"),
@@ -60,12 +64,8 @@ GROUPS = [
     ("offset storage", [
         ("COSA", "cap", "LA", "OUTA", S["cos"], S["cos"], "about 150 fF against the latch input capacitance"),
         ("COSB", "cap", "LB", "OUTB", S["cos"], S["cos"], "equal to COSA")]
-        + tg("Z3", "LA", "VCML", "P1E", "P1EB", S["lw"], "balanced low Vt gate, released by P1E with the inputs")
-        + [("MNZ3D", NL, "LA", "P1EB", "LA", "VSS", 0.42, 0.15, "half-width dummy"),
-           ("MPZ3D", PL, "LA", "P1E", "LA", "VDD", 0.42, 0.35, "half-width dummy")]
-        + tg("Z4", "LB", "VCML", "P1E", "P1EB", S["lw"], "equal to the signal side")
-        + [("MNZ4D", NL, "LB", "P1EB", "LB", "VSS", 0.42, 0.15, "half-width dummy"),
-           ("MPZ4D", PL, "LB", "P1E", "LB", "VDD", 0.42, 0.35, "half-width dummy")]),
+        + held_switch("Z3", "LA", "VCML", "balanced low Vt gate, released by P1E with the inputs", "half-width dummy")
+        + held_switch("Z4", "LB", "VCML", "equal to the signal side", "half-width dummy")),
     ("power-down hold", [
         ("MQ1", N, "PDL", "PDB", "VSS", "VSS", 0.42, 0.15, "local inverter, makes the active-high PD from PDB"),
         ("MQ2", P, "PDL", "PDB", "VDD", "VDD", 0.42, 0.18, "local inverter, L=0.18 against leakage"),

@@ -22,8 +22,8 @@ supply steps arrive as common mode, and auto-zeroes its preamplifier by output o
 hemwin is a first cut: every block is drawn as transistors and converts, and every transistor row has its
 bench, but the comparator's offset and the wrong codes after large steps are still open, so sign-off ends
 in SIGNOFF OPEN with those rows listed in `signoff/pending`. Every figure below comes from the schematic
-(no layout is drawn yet), from `signoff run signoff/hemwin.toml` on 2026-12-25, the run that CI repeats;
-the worst corner is named.
+(no layout is drawn yet), from `signoff run signoff/hemwin.toml` in `.ci/run` on 2026-12-25; the worst
+corner is named.
 
 | row | limit | figure | corner | netlist | status |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ the worst corner is named.
 | function_typical, wrong codes | 0 | 2 | tt | schematic | open |
 | function, wrong codes | 0 | 28 | ff_cold (2 to 28) | schematic | open |
 | function_conversions | at least 32 | 49 | ss_cold | schematic | met |
-| ripple, wrong codes | 0 | 40 | ff_cold (17 to 40) | schematic | open |
+| ripple, wrong codes | 0 | 36 | ff_cold (16 to 36) | schematic | open |
 | ripple_conversions | at least 50 | 53 | ss_cold | schematic | met |
 | wakeup | at most 1000 ns | 711.6 ns | ss_cold | schematic | met |
 | bias_startup | at most 1000 ns | 316.7 ns | ss_hot | schematic | met |
