@@ -207,3 +207,28 @@ VFB read off at the sampling instant
    P1EB's first movement a few nanoseconds later, and VFB had not finished settling from its own step in
    between. The judge now reads VFB 0.1 ns before P1EB passes 10 % of the supply, where the sampling edge
    begins, so the kick that follows counts as the converter's own error.
+
+The power-up deck ran over 50 CPU minutes at tt
+   Its first form started VDD at 1.0 V and drew CLK from a behavioural source that followed VDD, and
+   after 54 CPU minutes it had not finished 2.4 us (signoff sim powerup_full at tt, stopped). A 300 ns
+   cut of each form showed the cost in that form: the deck now starts at 1.3 V, below every BIASOK trip
+   seen, with CLK from a plain 1.8 V pulse source, and the whole 2.4 us takes about 18 CPU minutes at
+   ss_cold (CI signoff run).
+
+The threshold deck was refused
+   signoff checks that a deck uses each parameter it sets as {name}; the deck used threshold_tap only
+   inside an expression, so the run stopped before simulating. The deck now reads it once as
+   {threshold_tap} into its own parameter.
+
+The offset bench read no value for comparators that toggle
+   The bench took the offset at the one change of decision across its VFB staircase, so a comparator
+   whose decisions toggled near its threshold (the carried decision of the function rows) read no value,
+   and samples beyond +/-9 mV read none either. The bench now sweeps +/-15 mV in 0.75 mV steps and takes
+   the offset from the count of low decisions, which equals the old reading when there is one change,
+   and echoes how many changes it saw. 19 of the 120 samples still fall outside the sweep at ss_hot
+   and ss_cold (CI signoff run), so the row reads no value there and stays open.
+
+CI exited 1 after an open sign-off
+   The loop that logs each run's analysis time ran under pipefail, and grep found no analysis time in
+   the offset, regen and startup logs, which stopped the script (fresh-clone .ci/run of 2026-12-25).
+   The loop now logs those runs as having no analysis time.
