@@ -211,8 +211,9 @@ VFB read off at the sampling instant
 The power-up deck ran over 50 CPU minutes at tt
    Its first form started VDD at 1.0 V and drew CLK from a behavioural source that followed VDD, and
    after 54 CPU minutes it had not finished 2.4 us (signoff sim powerup_full at tt, stopped). A 300 ns
-   cut of each form showed the cost in that form: the deck now starts at 1.3 V, below every BIASOK trip
-   seen, with CLK from a plain 1.8 V pulse source, and the whole 2.4 us takes about 18 CPU minutes at
+   cut of the new form took 76 s of analysis at tt, where the old form had not finished it after 5 CPU
+   minutes. The deck now starts at 1.3 V, below every BIASOK trip seen, with CLK from a plain 1.8 V
+   pulse source, and the whole 2.4 us takes about 18 CPU minutes at
    ss_cold (CI signoff run).
 
 The threshold deck was refused
