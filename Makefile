@@ -24,7 +24,7 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
 # synthesise the logic and expand it to kit cells
-logic: build/logic/hemwin_logic.spice
+logic: build/logic/hemwin_logic.spice build/logic/hemwin_logic_awake.inc
 
 build/logic/hemwin_logic.json: rtl/hemwin_logic.sv scripts/synth_logic.ys
 	@mkdir -p build/logic
@@ -32,6 +32,11 @@ build/logic/hemwin_logic.json: rtl/hemwin_logic.sv scripts/synth_logic.ys
 
 build/logic/hemwin_logic.spice: build/logic/hemwin_logic.json scripts/expand_logic.py
 	$(PYTHON) scripts/expand_logic.py build/logic/hemwin_logic.json $@
+
+# register state after a finished wake-up, for the decks that start awake
+# The sequencer stops one count past its wait, with VALID high, and ERR holds code 0.
+build/logic/hemwin_logic_awake.inc: build/logic/hemwin_logic.spice scripts/logic_state.py
+	$(PYTHON) scripts/logic_state.py $< $@ --set VALID=1 --set count=11 --set ERR=0
 
 # prove the synthesised netlist equal to the RTL
 # The kit cells are read from their Liberty functions, and the proof is a temporal
@@ -57,9 +62,15 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # whole converter at typical, printing its codes
+# The table is printed whatever the verdict, and the verdict's exit status is kept.
 convert: all
-	signoff sim $(CONFIG) convert --corner tt --out build/signoff/convert_tt
-	$(PYTHON) benches/codes_post.py convert --table --dir build/signoff/convert_tt/spec/convert/tt
+	@status=0; \
+	signoff sim $(CONFIG) convert --corner tt --out build/signoff/convert_tt || status=$$?; \
+	$(PYTHON) benches/codes_post.py convert --awake --table --dir build/signoff/convert_tt/spec/convert/tt || exit 1; \
+	if [ $$status -ne 0 ]; then \
+	  echo "convert: signoff sim exited with status $$status; the codes marked as errors above miss the function row"; \
+	fi; \
+	exit $$status
 
 signoff: all
 	signoff run $(CONFIG)

@@ -18,6 +18,8 @@ CODE_MIN = -16
 CODE_MAX = 15
 ERR_BITS = ["v(err0)", "v(err1)", "v(err2)", "v(err3)", "v(err4)"]
 REQUIRED = ["time", "v(clk)", "v(pd)", "v(vfb)", "v(xdut.p1e)", "v(xdut.p1eb)", "v(valid)"] + ERR_BITS
+SOURCE = "v(vfb_src)"
+BIAS_METER = "i(vmeter_bias)"
 
 POWERUP_COLUMNS = ["v(vdd)"] + [f"v(xdut.xlogic.count_{bit})" for bit in range(4)]
 # Sequencer states that a power-up deck starts from: (count, VALID).
@@ -92,18 +94,83 @@ def judge(table, vref=VREF, lsb=LSB, valid_only=True):
         edges = edge_starts[(edge_starts <= sample) & (edge_starts > sample - EDGE_WINDOW)]
         if len(edges) == 0:
             raise PostError(f"no rise of P1EB just before the P1E fall at {sample * 1e9:.1f} ns")
-        vfb = float(np.interp(edges[-1] - EDGE_LEAD, time, table["v(vfb)"]))
-        records.append({
+        instant = edges[-1] - EDGE_LEAD
+        vfb = float(np.interp(instant, time, table["v(vfb)"]))
+        record = {
             "sample_ns": sample * 1e9,
             "read_ns": read * 1e9,
             "vfb": vfb,
             "expected": ideal_code(vfb, vref, lsb),
             "code": decode(bits),
             "valid": bool(valid),
-        })
+        }
+        if SOURCE in table:
+            record["settle"] = vfb - float(np.interp(instant, time, table[SOURCE]))
+        records.append(record)
     if valid_only:
         records = [record for record in records if record["valid"]]
     return records
+
+
+def unsampled_codes(table):
+    """Codes registered inside the run whose sampling instant lies before time zero.
+
+    Every CLK fall registers a code. Those that come before the registration of the first
+    sampling instant inside the run hold decisions that the run never sampled.
+    """
+    time = table["time"]
+    supply = float(np.max(table["v(clk)"]))
+    level = levels(table, supply)
+    clock_falls = crossings(time, level("v(clk)"), 0.5, falling=True)
+    samples = crossings(time, level("v(xdut.p1e)"), 0.5, falling=True)
+    first = samples[0] + REGISTER_GUARD if len(samples) else time[-1]
+    codes = []
+    for fall in clock_falls[clock_falls <= first]:
+        read = fall + READ_DELAY
+        if read > time[-1]:
+            continue
+        bits = [int(np.interp(read, time, level(name)) > 0.5) for name in ERR_BITS]
+        codes.append({
+            "read_ns": read * 1e9,
+            "code": decode(bits),
+            "valid": bool(np.interp(read, time, level("v(valid)")) > 0.5),
+        })
+    return codes
+
+
+def check_awake_start(table, dropped):
+    """Fail unless the run starts as a finished wake-up: VALID high, holding the code of VFB.
+
+    The deck sets the SR latches and the output register to the code of VFB at time zero, and
+    the first CLK fall registers that code again, so a state the solver chose shows up there.
+    """
+    supply = float(np.max(table["v(clk)"]))
+    if table["v(valid)"][0] < 0.5 * supply:
+        raise PostError(f"VALID is {table['v(valid)'][0]:.3f} V at time zero, not high")
+    if not dropped:
+        raise PostError("no code registered before the first sampling instant")
+    start = ideal_code(float(table["v(vfb)"][0]))
+    first = dropped[0]
+    if not first["valid"] or first["code"] != start:
+        raise PostError(f"the first code registered is {first['code']} with VALID {int(first['valid'])}, "
+                        f"not the code {start} of VFB at time zero")
+
+
+def bias_current_at_start(table):
+    """Current drawn by the bias block at time zero, in A."""
+    if BIAS_METER not in table:
+        raise PostError(f"missing column {BIAS_METER}")
+    return float(table[BIAS_METER][0])
+
+
+def settle_error(records):
+    """The pin's largest distance from its source at a sampling instant, in V, with its sign."""
+    if not records:
+        raise PostError("no sampling instant to read the settling error at")
+    if any("settle" not in record for record in records):
+        raise PostError(f"missing column {SOURCE}")
+    worst = max(records, key=lambda record: abs(record["settle"]))
+    return worst["settle"]
 
 
 def wake_time(table, records):
@@ -185,12 +252,19 @@ def supply_at_valid(table):
     return float(np.interp(rises[0], time, table["v(vdd)"]))
 
 
-def print_table(records):
-    print(f"{'sample/ns':>10} {'VFB/V':>9} {'expected':>8} {'code':>5} {'valid':>5}")
+def print_table(records, dropped=()):
+    settle = bool(records) and all("settle" in record for record in records)
+    print(f"{'sample/ns':>10} {'VFB/V':>9} {'expected':>8} {'code':>5} {'valid':>5}"
+          + (f" {'settle/mV':>9}" if settle else ""))
+    for code in dropped:
+        print(f"{'-':>10} {'-':>9} {'-':>8} {code['code']:5d} {int(code['valid']):5d}"
+              + (f" {'-':>9}" if settle else "")
+              + f"  sampled before time zero, read at {code['read_ns']:.1f} ns, not judged")
     for record in records:
         flag = "" if record["code"] == record["expected"] else "  <- error"
         print(f"{record['sample_ns']:10.1f} {record['vfb']:9.5f} {record['expected']:8d} "
-              f"{record['code']:5d} {int(record['valid']):5d}{flag}")
+              f"{record['code']:5d} {int(record['valid']):5d}"
+              + (f" {record['settle'] * 1e3:9.3f}" if settle else "") + flag)
 
 
 def main(argv=None):
@@ -201,6 +275,8 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--file", default="codes.txt")
     parser.add_argument("--table", action="store_true", help="print every judged code")
+    parser.add_argument("--awake", action="store_true",
+                        help="the deck starts awake from the operating point: check its start state")
     args = parser.parse_args(argv)
 
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
@@ -236,11 +312,18 @@ def main(argv=None):
             if supply is None:
                 raise PostError("VALID never rises")
             print(f"vdd_at_valid_v = {supply:.3f}")
+        dropped = []
+        if args.awake:
+            dropped = unsampled_codes(table)
+            check_awake_start(table, dropped)
+            print(f"i_bias_start_ua = {bias_current_at_start(table) * 1e6:.2f}")
         if args.table:
-            print_table(every)
+            print_table(every, dropped)
         errors = sum(record["code"] != record["expected"] for record in records)
         print(f"conversions = {len(records)}")
         print(f"code_errors = {errors}")
+        if args.bench == "convert":
+            print(f"settle_error_mv = {abs(settle_error(records)) * 1e3:.3f}")
         if args.bench == "wakeup":
             wake = wake_time(table, every)
             if wake is None:

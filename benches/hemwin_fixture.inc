@@ -21,7 +21,12 @@ Rvfb vfb_src vfb 1k
 Rclk clk_src clk 50
 Rpd pd_src pd 50
 
-Xdut vdd 0 vfb vrp vrn clk pd err0 err1 err2 err3 err4 valid hemwin
+* block supplies through zero-volt meters, as the hemwin wrapper ties them to VDD
+Vmeter_clkgen vdd vdd_clkgen 0
+Vmeter_bias vdd vdd_bias 0
+Vmeter_array vdd vdd_array 0
+Vmeter_logic vdd vdd_logic 0
+Xdut vdd_clkgen vdd_bias vdd_array vdd_logic 0 vfb vrp vrn clk pd err0 err1 err2 err3 err4 valid hemwin_core
 
 * output loads
 Cerr0 err0 0 10f

@@ -1,6 +1,8 @@
-hemwin ripple: five middle codes under a 3.125 MHz supply square wave
+hemwin ripple: five middle codes under a 3.125 MHz supply square wave, awake from the operating point
 
 .include $ROOT/benches/hemwin_fixture.inc
+.include $ROOT/benches/hemwin_awake.inc
+.include $ROOT/build/logic/hemwin_logic_awake.inc
 .include $ROOT/benches/ripple_vfb.inc
 
 * supply ripple
@@ -9,19 +11,21 @@ hemwin ripple: five middle codes under a 3.125 MHz supply square wave
 * largest tap-to-VFB error in the phase sweep (make ripple-sweep at tt, see the design notes).
 .param ripple_low={vdd < 1.63 ? vdd : vdd - 0.05}
 .param ripple_edge=20n
+.param vdd_start={ripple_low}
 Vsupply vdd 0 pulse({ripple_low} {ripple_low + 0.1} {ripple_edge} 2n 2n 158n 320n)
 
 * clock and power-down
-Vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 19n 40n)
-Vpd pd_src 0 pwl(0 {vdd} 30n {vdd} 31n 0)
+* CLK starts high, as just after a rising edge, so the operating point is the auto-zero phase.
+Vclk clk_src 0 pulse({vdd} 0 20n 1n 1n 19n 40n)
+Vpd pd_src 0 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(pd) v(vfb) v(xdut.p1e) v(xdut.p1eb) v(err0) v(err1) v(err2) v(err3) v(err4) v(valid)
-tran 1n 2.84u
-wrdata codes.txt v(clk) v(pd) v(vfb) v(xdut.p1e) v(xdut.p1eb) v(err0) v(err1) v(err2) v(err3) v(err4) v(valid)
+save v(clk) v(pd) v(vfb) v(vfb_src) v(xdut.p1e) v(xdut.p1eb) v(err0) v(err1) v(err2) v(err3) v(err4) v(valid) i(vmeter_bias)
+tran 1n 2.08u
+wrdata codes.txt v(clk) v(pd) v(vfb) v(vfb_src) v(xdut.p1e) v(xdut.p1eb) v(err0) v(err1) v(err2) v(err3) v(err4) v(valid) i(vmeter_bias)
 rusage time
 .endc
 .end

@@ -17,6 +17,11 @@ PD_WINDOW = 8 * PERIOD
 ACTIVE_WINDOW = 10 * PERIOD
 SUPPLY = "i(vsupply)"
 WINDOW_ENDS = ["i(vvrp)", "i(vvrn)"]
+# Zero-volt meters between the supply and each block's supply pin; each reads the current drawn.
+BLOCKS = {"clkgen": "i(vmeter_clkgen)", "bias": "i(vmeter_bias)", "array": "i(vmeter_array)",
+          "logic": "i(vmeter_logic)"}
+# The block meters must add up to the supply current within this share.
+METER_TOLERANCE = 0.01
 
 
 def drawn_current(table, start, stop):
@@ -69,17 +74,47 @@ def sr_latch_difference(table, instant):
     return min(differences)
 
 
-def active_power(table):
+def active_window(table):
+    """Ten clock periods from the first CLK rise once VALID is high, or from time zero if it starts high."""
     time = table["time"]
     half = float(np.max(table["v(vdd)"])) / 2
-    rises = crossings(time, table["v(valid)"], half, falling=False)
-    if len(rises) == 0:
-        raise PostError("VALID never rises")
-    start = rises[0]
-    stop = start + ACTIVE_WINDOW
+    if table["v(valid)"][0] > half:
+        valid_from = time[0]
+    else:
+        rises = crossings(time, table["v(valid)"], half, falling=False)
+        if len(rises) == 0:
+            raise PostError("VALID never rises")
+        valid_from = rises[0]
+    clock_rises = crossings(time, table["v(clk)"], half, falling=False)
+    clock_rises = clock_rises[clock_rises >= valid_from]
+    if len(clock_rises) == 0:
+        raise PostError("CLK never rises once VALID is high")
+    return clock_rises[0], clock_rises[0] + ACTIVE_WINDOW
+
+
+def active_power(table):
+    time = table["time"]
+    start, stop = active_window(table)
     supply = -window_mean(time, table[SUPPLY], start, stop)
     volts = window_mean(time, table["v(vdd)"], start, stop)
     return volts * supply
+
+
+def block_currents(table):
+    """Mean current of each block, the ladder and the whole supply over the active window, in A."""
+    time = table["time"]
+    start, stop = active_window(table)
+    currents = {name: window_mean(time, table[column], start, stop) for name, column in BLOCKS.items()}
+    # The ladder current flows in at VRP and out at VRN, less the charge that the taps give the array.
+    currents["vrp"] = -window_mean(time, table["i(vvrp)"], start, stop)
+    currents["vrn"] = window_mean(time, table["i(vvrn)"], start, stop)
+    supply = -window_mean(time, table[SUPPLY], start, stop)
+    metered = sum(currents[name] for name in BLOCKS)
+    if abs(metered - supply) > METER_TOLERANCE * abs(supply):
+        raise PostError(f"the block meters add up to {metered * 1e6:.2f} uA, "
+                        f"but the supply delivers {supply * 1e6:.2f} uA")
+    currents["vdd"] = supply
+    return currents
 
 
 def main(argv=None):
@@ -95,7 +130,7 @@ def main(argv=None):
         return 2
     required = ["time", "v(vdd)", "v(clk)", "v(pd)", SUPPLY] + WINDOW_ENDS
     if args.bench == "power":
-        required.append("v(valid)")
+        required += ["v(valid)"] + list(BLOCKS.values())
     try:
         table = waveforms.read_table(Path(folder) / args.file, required)
         if args.bench == "pd":
@@ -105,7 +140,11 @@ def main(argv=None):
             rises = crossings(table["time"], table["v(pd)"], float(np.max(table["v(vdd)"])) / 2, False)
             print(f"sr_min_difference_v = {sr_latch_difference(table, rises[0] + PD_SETTLE):.4f}")
         else:
+            # A start-up that acts only on a PD edge can leave the operating point without current.
+            print(f"i_bias_start_ua = {table[BLOCKS['bias']][0] * 1e6:.2f}")
             print(f"p_active_mw = {active_power(table) * 1e3:.4f}")
+            for name, current in block_currents(table).items():
+                print(f"i_{name}_ua = {current * 1e6:.2f}")
     except PostError as error:
         print(f"supply_post: {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -273,3 +275,105 @@ def test_powerup_without_valid_or_vdd_fails(tmp_path):
     del table["v(vdd)"]
     write_table(tmp_path / "codes.txt", table)
     assert codes_post.main(["powerup", "--start", "zero", "--dir", str(tmp_path)]) == 1
+
+
+def awake_run(codes, start_code, vfb_offsets_mv=None, bias_ua=(108.0, 60.0)):
+    """A run that starts awake: VALID high throughout, ERR holding start_code until sample 0 is registered."""
+    table = synthetic_run(centres(codes), codes, valid_from=0)
+    time = table["time"]
+    before_first = time < 61.5e-9
+    word = start_code & 31
+    for bit in range(5):
+        table[f"v(err{bit})"][before_first] = VDD * ((word >> bit) & 1)
+    table["v(valid)"] = np.full_like(time, VDD)
+    table["v(pd)"] = np.zeros_like(time)
+    table["v(vfb)"][time < 23.5e-9] = centres([start_code])[0]
+    offsets = vfb_offsets_mv or [0.0] * len(codes)
+    index = np.clip(np.floor((time - 23.5e-9) / PERIOD).astype(int) + 1, 0, len(codes) - 1)
+    table["v(vfb_src)"] = table["v(vfb)"] - np.array(offsets)[index] * 1e-3
+    table["i(vmeter_bias)"] = np.where(time < 1e-9, bias_ua[0], bias_ua[1]) * 1e-6
+    # end the run before the sampling instant that has no code of its own
+    keep = time < (len(codes) + 1) * PERIOD
+    return {name: values[keep] for name, values in table.items()}
+
+
+def test_codes_before_time_zero_are_dropped():
+    codes = [0, -16, 15, 2]
+    table = awake_run(codes, start_code=0)
+    dropped = codes_post.unsampled_codes(table)
+    # only the CLK fall at 20.5 ns comes before sample 0 is registered at 60.5 ns
+    assert len(dropped) == 1
+    assert dropped[0]["read_ns"] == pytest.approx(30.5, abs=0.2)
+    assert dropped[0]["code"] == 0 and dropped[0]["valid"]
+    records = codes_post.judge(table)
+    assert [record["code"] for record in records] == codes
+    assert records[0]["read_ns"] == pytest.approx(70.5, abs=0.2)
+
+
+def test_awake_start_known_answer():
+    codes = [0, -16, 15, 2]
+    table = awake_run(codes, start_code=0)
+    codes_post.check_awake_start(table, codes_post.unsampled_codes(table))
+
+
+def test_awake_start_with_another_code_fails():
+    codes = [0, -16, 15, 2]
+    table = awake_run(codes, start_code=3)
+    table["v(vfb)"][table["time"] < 23.5e-9] = centres([0])[0]
+    with pytest.raises(PostError):
+        codes_post.check_awake_start(table, codes_post.unsampled_codes(table))
+
+
+def test_awake_start_with_valid_low_fails():
+    codes = [0, -16, 15, 2]
+    table = awake_run(codes, start_code=0)
+    table["v(valid)"][table["time"] < 50e-9] = 0.0
+    with pytest.raises(PostError):
+        codes_post.check_awake_start(table, codes_post.unsampled_codes(table))
+
+
+@pytest.mark.parametrize("offsets, worst", [
+    ([0.5, -2.0, 1.0, 0.2], -2.0),
+    ([0.5, 2.0, -1.0, 0.2], 2.0),
+    ([0.2, 1.0, -2.0, 0.5], -2.0),
+])
+def test_settle_error_picks_the_largest_either_sign(offsets, worst):
+    codes = [0, -16, 15, 2]
+    records = codes_post.judge(awake_run(codes, start_code=0, vfb_offsets_mv=offsets))
+    # the pin minus its source, read at each sampling instant
+    assert [round(record["settle"] * 1e3, 6) for record in records] == offsets
+    assert codes_post.settle_error(records) * 1e3 == pytest.approx(worst, abs=1e-6)
+
+
+def test_settle_error_without_source_fails():
+    codes = [0, -16, 15, 2]
+    table = awake_run(codes, start_code=0)
+    del table["v(vfb_src)"]
+    with pytest.raises(PostError):
+        codes_post.settle_error(codes_post.judge(table))
+
+
+def test_convert_awake_prints_its_figures(tmp_path, capsys):
+    codes = [0, -16, 15, 2]
+    write_table(tmp_path / "codes.txt", awake_run(codes, start_code=0, vfb_offsets_mv=[0.5, -2.5, 1.0, 0.2]))
+    assert codes_post.main(["convert", "--awake", "--table", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "i_bias_start_ua = 108.00" in out
+    assert "conversions = 4" in out
+    assert "code_errors = 0" in out
+    assert "settle_error_mv = 2.500" in out
+    assert "sampled before time zero" in out
+
+
+def test_convert_awake_without_bias_meter_fails(tmp_path):
+    table = awake_run([0, -16, 15, 2], start_code=0)
+    del table["i(vmeter_bias)"]
+    write_table(tmp_path / "codes.txt", table)
+    assert codes_post.main(["convert", "--awake", "--dir", str(tmp_path)]) == 1
+
+
+def test_convert_awake_case_without_source_fails(capsys):
+    folder = Path(__file__).parent / "cases"
+    assert (folder / "codes_awake_no_source.txt").is_file()
+    assert codes_post.main(["convert", "--awake", "--dir", str(folder), "--file", "codes_awake_no_source.txt"]) == 1
+    assert "v(vfb_src)" in capsys.readouterr().err

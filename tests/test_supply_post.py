@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -107,3 +109,80 @@ def test_sr_latch_missing_column_fails():
     del table["v(xdut.xarray.xcmp5.db)"]
     with pytest.raises(PostError):
         supply_post.sr_latch_difference(table, 400e-9)
+
+
+def awake_power_run(stop=0.45e-6, blocks_ua=None, early_array_ua=2000.0):
+    """A power run that starts awake: VALID high from time zero, CLK high until its first fall at 20 ns."""
+    blocks_ua = blocks_ua or {"clkgen": 150.0, "bias": 100.0, "array": 400.0, "logic": 10.0}
+    time = np.arange(0, stop, 0.1e-9)
+    phase = np.mod(time - 0.5e-9, PERIOD)
+    clk = np.where((phase < 20e-9) | (time < 0.5e-9), VDD, 0.0)
+    table = {
+        "time": time,
+        "v(vdd)": np.full_like(time, VDD),
+        "v(clk)": clk,
+        "v(pd)": np.zeros_like(time),
+        "v(valid)": np.full_like(time, VDD),
+        "i(vvrp)": np.full_like(time, -3.3e-6),
+        "i(vvrn)": np.full_like(time, 3.1e-6),
+    }
+    total = np.zeros_like(time)
+    for name, current in blocks_ua.items():
+        drawn = np.full_like(time, current * 1e-6)
+        if name == "array":
+            # the start from the operating point draws more before the first CLK rise
+            drawn[time < 40e-9] = early_array_ua * 1e-6
+        if name == "bias":
+            # and the bias settles from its operating point after time zero
+            drawn[(time > 1e-9) & (time < 40e-9)] = 50e-6
+        table[f"i(vmeter_{name})"] = drawn
+        total += drawn
+    table["i(vsupply)"] = -total
+    return table
+
+
+def test_awake_window_starts_at_first_clock_rise():
+    start, stop = supply_post.active_window(awake_power_run())
+    assert start == pytest.approx(40.5e-9, abs=0.2e-9)
+    assert stop - start == pytest.approx(400e-9)
+
+
+def test_block_currents_known_answer():
+    currents = supply_post.block_currents(awake_power_run())
+    assert currents["clkgen"] == pytest.approx(150e-6, rel=1e-3)
+    assert currents["bias"] == pytest.approx(100e-6, rel=1e-3)
+    assert currents["array"] == pytest.approx(400e-6, rel=1e-3)
+    assert currents["logic"] == pytest.approx(10e-6, rel=1e-3)
+    assert currents["vdd"] == pytest.approx(660e-6, rel=1e-3)
+    # VRP delivers 3.3 uA and VRN takes back 3.1 uA
+    assert currents["vrp"] == pytest.approx(3.3e-6, rel=1e-3)
+    assert currents["vrn"] == pytest.approx(3.1e-6, rel=1e-3)
+    assert supply_post.active_power(awake_power_run()) == pytest.approx(1.8 * 660e-6, rel=1e-3)
+
+
+def test_unmetered_supply_current_fails():
+    table = awake_power_run()
+    table["i(vsupply)"] = table["i(vsupply)"] - 20e-6
+    with pytest.raises(PostError):
+        supply_post.block_currents(table)
+
+
+def test_power_prints_each_block(tmp_path, capsys):
+    table = awake_power_run()
+    names = list(table)
+    with open(tmp_path / "supply.txt", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in np.column_stack([table[name] for name in names])[::5]:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    assert supply_post.main(["power", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "p_active_mw = 1.188" in out
+    assert "i_bias_start_ua = 100.00" in out
+    assert "i_array_ua = 400.00" in out
+    assert "i_bias_ua = 100.00" in out
+
+
+def test_power_without_block_meters_fails():
+    folder = Path(__file__).parent / "cases"
+    assert (folder / "supply_no_meters.txt").is_file()
+    assert supply_post.main(["power", "--dir", str(folder), "--file", "supply_no_meters.txt"]) == 1

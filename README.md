@@ -56,6 +56,10 @@ Run the converter at the typical corner and print its codes:
 make convert
 ```
 
+It prints every code with the VFB that was sampled, how far the VFB pin was from its source at that
+instant, and the sign-off figures, whatever the verdict. The run starts awake from the operating point,
+so the code registered before the first sampling instant is listed but not judged.
+
 Run the tests of the project's own scripts:
 
 ```
@@ -72,7 +76,7 @@ simulate as transistors. `make signoff` runs the full sign-off, which CI runs on
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics: hemwin_ladder, hemwin_comparator, hemwin_clkgen, hemwin_bias |
-| spice/ | hemwin_array (31 comparators) and hemwin (top level), hand-written |
+| spice/ | hemwin_array (31 comparators), hemwin_core (the blocks, each on its own supply pin) and hemwin (top level, all supply pins on VDD), hand-written |
 | rtl/ | hemwin_logic, the sequencer, ones counter and output register |
 | scripts/ | logic synthesis and expansion, and the generators of the ladder and comparator schematics |
 | benches/ | one ngspice deck per row, the whole-circuit fixture, stimulus and post scripts |
