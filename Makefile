@@ -9,7 +9,7 @@ CONFIG := signoff/hemwin.toml
 CELLS := hemwin_ladder hemwin_comparator hemwin_clkgen hemwin_bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist logic logic-check test convert signoff clean ripple-sweep thresholds ladder-corners comparator-op
+.PHONY: all netlist logic logic-check test convert signoff clean ripple-sweep thresholds ladder-corners comparator-op phases crossings
 
 all: netlist logic
 
@@ -89,6 +89,20 @@ ladder-corners: all
 
 comparator-op: all
 	signoff sim $(CONFIG) comparator_op --corner ss_hot,ss_cold --schematic --out build/signoff/comparator_op
+
+phases: all
+	signoff sim $(CONFIG) phases --corner tt,ss_hot,ff_cold,ss_cold -j 2 --out build/signoff/phases
+
+# each block's shortest bench at the corner crossings
+CROSSINGS := benches/crossings.toml
+CROSS_CORNERS := ff_hot_low,ff_cold_rc_high,ss_hot_rc_low
+
+crossings: all
+	signoff sim $(CROSSINGS) ladder --corner $(CROSS_CORNERS) -j 2 --out build/signoff/crossings/ladder
+	signoff sim $(CROSSINGS) phases --corner $(CROSS_CORNERS) -j 2 --out build/signoff/crossings/phases
+	signoff sim $(CROSSINGS) startup --corner $(CROSS_CORNERS) -j 2 --out build/signoff/crossings/startup
+	signoff sim $(CROSSINGS) regen --corner $(CROSS_CORNERS) -j 2 --out build/signoff/crossings/regen
+	signoff sim $(CROSSINGS) comparator_op --corner $(CROSS_CORNERS) --schematic -j 2 --out build/signoff/crossings/comparator_op
 
 clean:
 	rm -rf build
