@@ -19,41 +19,44 @@ PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "VFB"), ("ipin", "TAP"), (
 N, NL, P, PL = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"
 
 # sizes shared by several devices
-S = dict(cs=6.5, cos=8.5, lw=0.84, pw=0.84, pl=1.4, lin_w=6, lin_l=1, ccn=2, ccp=2, eqd_l=2)
+S = dict(cs=6.5, cos=5.5, lw=3, llw=2, pw=1.68, pl=1.4, lin_w=6, lin_l=1, ccn=2, ccp=2, eqd_l=3)
 
 def tg(prefix, a, b, gn, gp, w, why):
     return [(f"MN{prefix}", NL, a, gn, b, "VSS", w, 0.15, why),
             (f"MP{prefix}", PL, a, gp, b, "VDD", w, 0.35, why)]
 
-def held_switch(prefix, node, ref, why, dummy_why):
+def held_switch(prefix, node, ref, why, dummy_why, w=None):
     """A P1E transmission gate from node to ref, with half-width dummies on node."""
-    return tg(prefix, node, ref, "P1E", "P1EB", S["lw"], why) + [
-        (f"MN{prefix}D", NL, node, "P1EB", node, "VSS", 0.42, 0.15, dummy_why),
-        (f"MP{prefix}D", PL, node, "P1E", node, "VDD", 0.42, 0.35, dummy_why)]
+    w = w or S["lw"]
+    return tg(prefix, node, ref, "P1E", "P1EB", w, why) + [
+        (f"MN{prefix}D", NL, node, "P1EB", node, "VSS", w / 2, 0.15, dummy_why),
+        (f"MP{prefix}D", PL, node, "P1E", node, "VDD", w / 2, 0.35, dummy_why)]
 
 GROUPS = [
-    ("input switches", tg("S1", "BS", "VFB", "P1", "P1B", 1, "low Vt, 1 um keeps the gate near 20 kohm at ss_cold")
-        + tg("S2", "BS", "TAP", "P2", "P2B", 1, "low Vt, equal to the VFB gate so both paths load the tap alike")
-        + tg("R1", "BR", "TAP", "P1", "P1B", 1, "replica of the VFB gate, tap on both phases")
-        + tg("R2", "BR", "TAP", "P2", "P2B", 1, "replica of the tap gate")),
+    ("input switches", tg("S1", "BS", "VFB", "P1", "P1B", 2, "low Vt, 2 um keeps the gate near 13 kohm at 0.88 V at ss_cold, so the top plate resets within the equalizer pulse")
+        + tg("S2", "BS", "TAP", "P2", "P2B", 2, "low Vt, equal to the VFB gate so both paths load the tap alike")
+        + tg("R1", "BR", "TAP", "P1", "P1B", 2, "replica of the VFB gate, tap on both phases")
+        + tg("R2", "BR", "TAP", "P2", "P2B", 2, "replica of the tap gate")),
     ("sampling capacitors", [
         ("CS", "cap", "INP", "BS", S["cs"], S["cs"], "about 90 fF, bottom plate on the driven side, kT/C and input divider"),
         ("CR", "cap", "INM", "BR", S["cs"], S["cs"], "equal to CS so feed-through and supply steps are common mode")]),
     ("auto-zero switches",
-        held_switch("Z1", "INP", "VCMI", "balanced low Vt gate, 0.84 um so a half-width dummy exists",
+        held_switch("Z1", "INP", "VCMI", "balanced low Vt gate, 3 um, a few kohm so the recovery current of VFB leaves no stored input",
                     "half-width dummy takes the channel charge back")
         + held_switch("Z2", "INM", "VCMI", "equal to the signal side", "equal to the signal side dummy")),
     ("preamplifier", [
-        ("M1", N, "OUTA", "INP", "TAILN", "VSS", 1, 0.25, "small gate, so that the top plate's share of the tap charge stays low; its offset is stored"),
-        ("M2", N, "OUTB", "INM", "TAILN", "VSS", 1, 0.25, "equal to M1"),
-        ("M3", PL, "OUTA", "OUTA", "VDD", "VDD", S["pw"], S["pl"], "low Vt diode, W/L of 0.6 gives a gain of about 3.3 at ss_cold; loads of 0.42 to 1.68 um gave more wrong codes"),
+        ("M1", N, "OUTA", "INP", "TAILN", "VSS", 4, 0.25, "near weak inversion for gm/I, still a small gate on the top plate; its offset is stored"),
+        ("M2", N, "OUTB", "INM", "TAILN", "VSS", 4, 0.25, "equal to M1"),
+        ("M3", PL, "OUTA", "OUTA", "VDD", "VDD", S["pw"], S["pl"], "low Vt diode, carries two thirds of the branch current and sets the common mode"),
         ("M4", PL, "OUTB", "OUTB", "VDD", "VDD", S["pw"], S["pl"], "equal to M3"),
+        ("M6", PL, "OUTA", "OUTB", "VDD", "VDD", 0.42, S["pl"], "cross-coupled beside the diode, a quarter of its width, lifts the gain to 5.6 to 6.7; its gate sits at the diode voltage, so it follows VDD"),
+        ("M7", PL, "OUTB", "OUTA", "VDD", "VDD", 0.42, S["pl"], "equal to M6"),
         ("M5", N, "TAILN", "VBN", "VSS", "VSS", 4, 1, "agreed tail, 4x the W=1 L=1 bias diode gives 12 uA"),
-        ("ME1", NL, "OUTA", "EQ", "OUTB", "VSS", 0.84, 0.15, "one symmetric equalizer, clears the last decision at the start of P1E"),
+        ("ME1", NL, "OUTA", "EQ", "OUTB", "VSS", 4, 0.15, "one symmetric equalizer, 4 um clears a full decision within the pulse"),
         ("MP5", P, "OUTA", "PDB", "VDD", "VDD", 0.42, 0.18, "holds OUTA at VDD in power-down, else the diode load charges it in weak inversion for microseconds; L=0.18 against leakage"),
         ("MP6", P, "OUTB", "PDB", "VDD", "VDD", 0.42, 0.18, "equal to MP5")]),
     ("equalizer delay", [
-        ("MD1", N, "DL1", "P1E", "VSS", "VSS", 0.42, S["eqd_l"], "long channel sets the pulse, 1 to 4 ns over corners"),
+        ("MD1", N, "DL1", "P1E", "VSS", "VSS", 0.42, S["eqd_l"], "long channel sets the pulse, 2 to 5 ns over corners"),
         ("MD2", P, "DL1", "P1E", "VDD", "VDD", 0.42, S["eqd_l"], "long channel sets the pulse"),
         ("MD3", N, "DL2", "DL1", "VSS", "VSS", 0.42, S["eqd_l"], "long channel sets the pulse"),
         ("MD4", P, "DL2", "DL1", "VDD", "VDD", 0.42, S["eqd_l"], "long channel sets the pulse"),
@@ -62,10 +65,10 @@ GROUPS = [
         ("MD7", P, "EQN", "P1EB", "VDD", "VDD", 0.84, 0.18, "pulse NOR, series pull-up at twice the width, L=0.18 holds VDD in power-down with little leakage"),
         ("MD8", P, "EQ", "DL2", "EQN", "VDD", 0.84, 0.18, "pulse NOR, series pull-up, L=0.18 against leakage")]),
     ("offset storage", [
-        ("COSA", "cap", "LA", "OUTA", S["cos"], S["cos"], "about 150 fF against the latch input capacitance"),
+        ("COSA", "cap", "LA", "OUTA", S["cos"], S["cos"], "about 65 fF, output time constant near 4 ns at a gain of 6"),
         ("COSB", "cap", "LB", "OUTB", S["cos"], S["cos"], "equal to COSA")]
-        + held_switch("Z3", "LA", "VCML", "balanced low Vt gate, released by P1E with the inputs", "half-width dummy")
-        + held_switch("Z4", "LB", "VCML", "equal to the signal side", "half-width dummy")),
+        + held_switch("Z3", "LA", "VCML", "balanced low Vt gate, 2 um, released by P1E with the inputs", "half-width dummy", S["llw"])
+        + held_switch("Z4", "LB", "VCML", "equal to the signal side", "half-width dummy", S["llw"])),
     ("power-down hold", [
         ("MQ1", N, "PDL", "PDB", "VSS", "VSS", 0.42, 0.15, "local inverter, makes the active-high PD from PDB"),
         ("MQ2", P, "PDL", "PDB", "VDD", "VDD", 0.42, 0.18, "local inverter, L=0.18 against leakage"),
