@@ -9,7 +9,7 @@ CONFIG := signoff/hemwin.toml
 CELLS := hemwin_ladder hemwin_comparator hemwin_clkgen hemwin_bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist logic logic-check test convert signoff clean ripple-sweep thresholds ladder-corners comparator-op phases crossings
+.PHONY: all netlist logic logic-check test convert signoff clean ripple-sweep thresholds ladder-corners comparator-op phases crossings switches memory-mismatch
 
 all: netlist logic
 
@@ -103,6 +103,16 @@ crossings: all
 	signoff sim $(CROSSINGS) startup --corner $(CROSS_CORNERS) -j 2 --out build/signoff/crossings/startup
 	signoff sim $(CROSSINGS) regen --corner $(CROSS_CORNERS) -j 2 --out build/signoff/crossings/regen
 	signoff sim $(CROSSINGS) comparator_op --corner $(CROSS_CORNERS) --schematic -j 2 --out build/signoff/crossings/comparator_op
+	signoff sim $(CROSSINGS) memory --corner $(CROSS_CORNERS) -j 2 --out build/signoff/crossings/memory
+	signoff sim $(CROSSINGS) switch --corner $(CROSS_CORNERS) --schematic -j 2 --out build/signoff/crossings/switch
+
+# input switch resistance at the slow cold corner, 1.62 V
+switches: all
+	signoff sim $(CONFIG) switch --corner ss_cold,tt --schematic -j 2 --out build/signoff/switch
+
+# comparator memory over 30 fixed-seed mismatch samples at typical
+memory-mismatch: all
+	signoff sim benches/mismatch.toml memory --corner tt --samples 30 -j 3 --out build/signoff/memory_mismatch
 
 clean:
 	rm -rf build

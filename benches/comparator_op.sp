@@ -72,12 +72,23 @@ echo "pair_vds_minus_vdsat = $&pair_margin"
 echo "tail_vds_minus_vdsat = $&tail_margin"
 
 * differential gain of the diode-loaded pair
+* The cross-coupled pfet beside each diode takes its transconductance off the load.
 let gm_in = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
 let gm_load = @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gm_cross = @m.xdut.xm6.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gds_in = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gds]
 let gds_load = @m.xdut.xm3.msky130_fd_pr__pfet_01v8_lvt[gds]
-let gain = gm_in / (gm_load + gds_load + gds_in)
+let gds_cross = @m.xdut.xm6.msky130_fd_pr__pfet_01v8_lvt[gds]
+let gain = gm_in / (gm_load - gm_cross + gds_load + gds_cross + gds_in)
 echo "preamp_gain = $&gain"
+
+* output conductance, for the time constant of the offset-storage node
+let gm_in_us = gm_in * 1e6
+let gout_us = gm_in_us / gain
+let tail_ua = @m.xdut.xm5.msky130_fd_pr__nfet_01v8[id] * 1e6
+echo "gm_in_us = $&gm_in_us"
+echo "gout_us = $&gout_us"
+echo "tail_ua = $&tail_ua"
 echo "vcmi = $&v(vcmi)"
 echo "vcml = $&v(vcml)"
 echo "vbn = $&v(vbn)"

@@ -65,7 +65,8 @@ vtap taps 0 0.8
 xrtap taps tap 0 sky130_fd_pr__res_high_po w=1 l=3.1
 xctap tap 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1
 * step VFB by 0.75 mV a cycle with 1 ns ramps in P2, from 15 mV below the tap
-.param vstart=-15m vstep=0.75m tfirst=110n
+* The staircase starts at 470 ns, after the bias start-up (317 ns at ss_hot).
+.param vstart=-15m vstep=0.75m tfirst=470n
 bfbs fbs 0 v = 0.8 + vstart + vstep * (floor(max(time - tfirst, 0) / 40n) + min(1, max(time - tfirst, 0) / 1n - 40 * floor(max(time - tfirst, 0) / 40n)))
 xrfb fbs vfb 0 sky130_fd_pr__res_high_po w=1 l=3.1
 
@@ -76,16 +77,16 @@ cload_d d 0 5f
 .control
 set num_threads=1
 save v(vdd) v(d) v(lat)
-tran 0.5n 1800n
+tran 0.5n 2160n
 
-* read D after the decision on each step, the first step is sampled at 100 ns
+* read D after the decision on each step, the first step is sampled at 460 ns
 let half = v(vdd)[1] / 2
 let nstep = 41
 let decision = 0 * vector(nstep)
 let missing = 0
 let k = 0
 while k < nstep
-  let tread = 150n + 40n * k
+  let tread = 510n + 40n * k
   let dk = -1
   meas tran dk find v(d) at=$&tread
   if dk < -0.5

@@ -64,7 +64,8 @@ cvcmlload vcml 0 9p
 vtap taps 0 0.8
 xrtap taps tap 0 sky130_fd_pr__res_high_po w=1 l=3.1
 xctap tap 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1
-vfbs fbs 0 pwl(0 0.8 70n 0.8 71n 0.8005 110n 0.8005 111n 0.7995 150n 0.7995 151n 0.801 190n 0.801 191n 0.799)
+* The steps start at 470 ns, after the bias start-up (317 ns at ss_hot).
+vfbs fbs 0 pwl(0 0.8 470n 0.8 471n 0.8005 510n 0.8005 511n 0.7995 550n 0.7995 551n 0.801 590n 0.801 591n 0.799)
 xrfb fbs vfb 0 sky130_fd_pr__res_high_po w=1 l=3.1
 
 * comparator under test, D into a logic input
@@ -74,7 +75,7 @@ cload_d d 0 5f
 .control
 set num_threads=1
 save v(vdd) v(lat) v(xdut.oa) v(xdut.ob) v(d)
-tran 10p 280n
+tran 10p 680n
 
 * grow the latch output difference from 50 mV to 400 mV after each strobe
 let diff = abs(v(xdut.oa) - v(xdut.ob))
@@ -84,7 +85,7 @@ let found = 0
 let tstrobe = 0
 let tlow = 0
 let thigh = 0
-foreach k 3 4 5 6
+foreach k 13 14 15 16
   meas tran tstrobe when v(lat)=$&half rise=$k
   if tstrobe > 0
     let tfrom = tstrobe
