@@ -78,12 +78,12 @@ simulate as transistors. `make signoff` runs the full sign-off, which CI runs on
 | xschem/ | leaf schematics: hemwin_ladder, hemwin_comparator, hemwin_clkgen, hemwin_bias |
 | spice/ | hemwin_array (31 comparators), hemwin_core (the blocks, each on its own supply pin) and hemwin (top level, all supply pins on VDD), hand-written |
 | rtl/ | hemwin_logic, the sequencer, ones counter and output register |
-| scripts/ | logic synthesis and expansion, and the generators of the ladder and comparator schematics |
+| scripts/ | logic synthesis and expansion, and the generator of the ladder schematic |
 | benches/ | one ngspice deck per row, the whole-circuit fixture, stimulus and post scripts |
 | signoff/ | the specification's limits, hemwin.toml and the pending list |
 | tests/ | tests of the project's scripts, with their inputs in tests/cases/ |
 | doc/ | design review table and design notes |
 
-The ladder and comparator schematics are typed out by `scripts/gen_ladder.py` and
-`scripts/gen_comparator.py` from their device tables; the other two schematics, the array and the top
-level are hand-written.
+The ladder schematic is typed out by `scripts/gen_ladder.py` from its device table. The other three
+schematics, the array and the top level are hand-written, and the comparator schematic is drawn with
+its signal path wired.
