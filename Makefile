@@ -6,10 +6,13 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/hemwin.toml
 
+comma := ,
+space := $(empty) $(empty)
+
 CELLS := hemwin_ladder hemwin_comparator hemwin_clkgen hemwin_bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist logic logic-check test convert signoff clean ripple-sweep thresholds ladder-corners comparator-op phases crossings
+.PHONY: all netlist logic logic-check test convert signoff clean ripple-sweep thresholds ladder-corners comparator-op phases crossings probes
 
 all: netlist logic
 
@@ -103,6 +106,17 @@ crossings: all
 	signoff sim $(CROSSINGS) startup --corner $(CROSS_CORNERS) -j 2 --out build/signoff/crossings/startup
 	signoff sim $(CROSSINGS) regen --corner $(CROSS_CORNERS) -j 2 --out build/signoff/crossings/regen
 	signoff sim $(CROSSINGS) comparator_op --corner $(CROSS_CORNERS) --schematic -j 2 --out build/signoff/crossings/comparator_op
+
+# tap probes at every corner, VFB held under the supply square wave and the full-window jump
+PROBE_CORNERS := tt ss_hot ss_cold ff_cold
+
+probes: all
+	signoff sim $(CONFIG) probe_ripple --corner $(subst $(space),$(comma),$(PROBE_CORNERS)) --schematic -j 2 --out build/signoff/probe_ripple
+	signoff sim $(CONFIG) probe_jump --corner $(subst $(space),$(comma),$(PROBE_CORNERS)) --schematic -j 2 --out build/signoff/probe_jump
+	@for probe in ripple jump; do for corner in $(PROBE_CORNERS); do \
+	  echo "== probe_$$probe $$corner (schematic)"; \
+	  $(PYTHON) benches/probe_post.py $$probe --dir build/signoff/probe_$$probe/spec/probe_$$probe/$$corner || exit 1; \
+	done; done
 
 clean:
 	rm -rf build

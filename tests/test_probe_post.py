@@ -1,3 +1,6 @@
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -141,7 +144,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_file_fails(tmp_path):
-    (tmp_path / "probe.txt").write_text("time v(vdd)\n0 1.8\n1e-9 x\n")
+    shutil.copy(Path(__file__).parent / "cases" / "probe_garbled.txt", tmp_path / "probe.txt")
     assert probe_post.main(["jump", "--dir", str(tmp_path)]) == 1
 
 
@@ -161,3 +164,14 @@ def test_tap_motion_leaves_out_the_pin():
     reading, static = pairs[-1]
     assert probe_post.deviation(reading, static)[16] == pytest.approx(0.002, abs=1e-9)
     assert probe_post.tap_motion(reading, static)[16] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_vcmi_excursion_is_read_at_the_sampling_instant(tmp_path, capsys):
+    table = run(supply_edge=140e-9)
+    instant = 21e-9 + 6 * PERIOD
+    near = (table["time"] > instant - 2e-9) & (table["time"] < instant + 1e-9)
+    table["v(vcmi)"] = table["v(vcmi)"] - np.where(near, 0.003, 0.0)
+    assert probe_post.main(["ripple", "--dir", str(write(table, tmp_path))]) == 0
+    found = figures(capsys)
+    assert found["vcmi_deviation_mv"] == pytest.approx(3.0, abs=0.01)
+    assert found["tap_deviation_mv"] == pytest.approx(0.0, abs=0.01)
