@@ -141,16 +141,15 @@ C {lab_pin.sym} 2000 1970 0 1 {name=l22a lab=VBN}
 C {lab_pin.sym} 2000 2030 0 1 {name=l22b lab=VSS}
 T {0.25 pF, small because the tails already give 1 pF and VBN must settle fast} 2060 1920 0 0 0.2 0.2 {}
 T {VCMI replica} 3000 1750 0 0 0.4 0.4 {}
-T {The replica copies hang on the core gate PG. A separate VBN mirror put its L=1 sink at about 0.5 V of VDS, which doubled the supply sensitivity of the copies, so VCMI moved 15 mV per 100 mV of VDD instead of 6.} 3000 1810 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 2000 0 0 {name=MP13 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 1970 0 1 {name=l23s lab=VDD}
-C {lab_pin.sym} 2980 2000 0 0 {name=l23g lab=PG}
+C {lab_pin.sym} 2980 2000 0 0 {name=l23g lab=PGR}
 C {lab_pin.sym} 3020 2030 0 1 {name=l23d lab=VCMH}
 C {lab_pin.sym} 3020 2000 0 1 {name=l23b lab=VDD}
-T {first of three 3 uA copies, on PG like MP12} 3060 1920 0 0 0.2 0.2 {}
+T {first of three 3 uA copies, on PGR} 3060 1920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 2000 0 0 {name=MP14 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 1970 0 1 {name=l24s lab=VDD}
-C {lab_pin.sym} 3980 2000 0 0 {name=l24g lab=PG}
+C {lab_pin.sym} 3980 2000 0 0 {name=l24g lab=PGR}
 C {lab_pin.sym} 4020 2030 0 1 {name=l24d lab=VCMH}
 C {lab_pin.sym} 4020 2000 0 1 {name=l24b lab=VDD}
 T {second copy} 4060 1920 0 0 0.2 0.2 {}
@@ -287,19 +286,19 @@ T {VCML replica} 0 4750 0 0 0.4 0.4 {}
 T {VCLR is the VGS of three VBN diode units at 9 uA plus the RL drop, so it follows VBN and the latch input threshold and needs no amplifier.} 0 4820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 5000 0 0 {name=MP30 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 4970 0 1 {name=lmp30a lab=VDD}
-C {lab_pin.sym} -20 5000 0 0 {name=lmp30b lab=PG}
+C {lab_pin.sym} -20 5000 0 0 {name=lmp30b lab=PGR}
 C {lab_pin.sym} 20 5030 0 1 {name=lmp30c lab=VCLH}
 C {lab_pin.sym} 20 5000 0 1 {name=lmp30d lab=VDD}
-T {3 uA copy from PG, first of three} 60 4920 0 0 0.2 0.2 {}
+T {3 uA copy from PGR, first of three} 60 4920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 5000 0 0 {name=MP31 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 4970 0 1 {name=lmp31a lab=VDD}
-C {lab_pin.sym} 980 5000 0 0 {name=lmp31b lab=PG}
+C {lab_pin.sym} 980 5000 0 0 {name=lmp31b lab=PGR}
 C {lab_pin.sym} 1020 5030 0 1 {name=lmp31c lab=VCLH}
 C {lab_pin.sym} 1020 5000 0 1 {name=lmp31d lab=VDD}
 T {second 3 uA copy} 1060 4920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 5000 0 0 {name=MP32 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 4970 0 1 {name=lmp32a lab=VDD}
-C {lab_pin.sym} 1980 5000 0 0 {name=lmp32b lab=PG}
+C {lab_pin.sym} 1980 5000 0 0 {name=lmp32b lab=PGR}
 C {lab_pin.sym} 2020 5030 0 1 {name=lmp32c lab=VCLH}
 C {lab_pin.sym} 2020 5000 0 1 {name=lmp32d lab=VDD}
 T {third 3 uA copy} 2060 4920 0 0 0.2 0.2 {}
@@ -340,7 +339,7 @@ T {VCMI follower} 0 2550 0 0 0.4 0.4 {}
 T {A native follower copies VCMR onto VCMI and drives the array in both directions. MN40 runs at the follower density and carries the replica current, so the two VGS cancel. Native devices have a large drain sensitivity, so RGI puts 0.17 V more VDS on MN40 and the cascode MN48 holds the follower drain near that, away from VDD.} 0 2620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=MP42 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2770 0 1 {name=lmp420 lab=VDD}
-C {lab_pin.sym} -20 2800 0 0 {name=lmp421 lab=PG}
+C {lab_pin.sym} -20 2800 0 0 {name=lmp421 lab=PGR}
 C {lab_pin.sym} 20 2830 0 1 {name=lmp422 lab=VCMH}
 C {lab_pin.sym} 20 2800 0 1 {name=lmp423 lab=VDD}
 T {third 3 uA copy, 9 uA in all, the extra 3 uA flows through RGI} 60 2720 0 0 0.2 0.2 {}
@@ -389,7 +388,7 @@ T {VCML follower} 0 5550 0 0 0.4 0.4 {}
 T {A native follower copies VCLR onto VCML and sources the charge that the latch strobe takes from the offset-storage plates, about 80 uA on average in pulses of a few hundred uA. RGL gives MN44 0.17 V more VDS. VCML is on the latch side, so its drain sensitivity needs no cascode.} 0 5620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 5800 0 0 {name=MP43 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 5770 0 1 {name=lmp430 lab=VDD}
-C {lab_pin.sym} -20 5800 0 0 {name=lmp431 lab=PG}
+C {lab_pin.sym} -20 5800 0 0 {name=lmp431 lab=PGR}
 C {lab_pin.sym} 20 5830 0 1 {name=lmp432 lab=VCLH}
 C {lab_pin.sym} 20 5800 0 1 {name=lmp433 lab=VDD}
 T {fourth 3 uA copy, the extra 3 uA flows through RGL} 60 5720 0 0 0.2 0.2 {}
@@ -450,3 +449,23 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 6800 0 0 {name=CY model=cap_mim_m3_1 W=4 
 C {lab_pin.sym} 2000 6770 0 1 {name=lcya lab=Y}
 C {lab_pin.sym} 2000 6830 0 1 {name=lcyb lab=VDD}
 T {35 fF to VDD, holds Y high when PG steps} 2060 6720 0 0 0.2 0.2 {}
+T {replica mirror} 4000 6550 0 0 0.4 0.4 {}
+T {The seven replica copies hang on PGR, a mirror of VBN, instead of PG. This takes 56 um2 of gate off the core, and VCMI and VCML rise with VBN instead of following the core overshoot, which would pump charge into the taps.} 4000 6620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 6800 0 0 {name=MN52 L=1 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 6770 0 1 {name=lmn520 lab=PGR}
+C {lab_pin.sym} 3980 6800 0 0 {name=lmn521 lab=VBN}
+C {lab_pin.sym} 4020 6830 0 1 {name=lmn522 lab=VSS}
+C {lab_pin.sym} 4020 6800 0 1 {name=lmn523 lab=VSS}
+T {four VBN diode units, 12 uA} 4060 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 6800 0 0 {name=MP44 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 6770 0 1 {name=lmp440 lab=VDD}
+C {lab_pin.sym} 4980 6800 0 0 {name=lmp441 lab=PGR}
+C {lab_pin.sym} 5020 6830 0 1 {name=lmp442 lab=PGR}
+C {lab_pin.sym} 5020 6800 0 1 {name=lmp443 lab=VDD}
+T {diode of four W=4 L=2 units, each copy on PGR gets 3 uA} 5060 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6000 6800 0 0 {name=MP45 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6020 6770 0 1 {name=lmp450 lab=VDD}
+C {lab_pin.sym} 5980 6800 0 0 {name=lmp451 lab=PDN}
+C {lab_pin.sym} 6020 6830 0 1 {name=lmp452 lab=PGR}
+C {lab_pin.sym} 6020 6800 0 1 {name=lmp453 lab=VDD}
+T {pulls PGR to VDD in power-down, so the copies do not leak} 6060 6720 0 0 0.2 0.2 {}
