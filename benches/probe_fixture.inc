@@ -20,6 +20,11 @@ Rclk clk_src clk 50
 Vpd pd_src 0 0
 Rpd pd_src pd 50
 
+* set the clock enable, so that the operating point finds the phases of a running clock
+* Left to the solver, ss_hot found the enable cleared with P1E low, and the first P1E then
+* pulled VCML down by 0.3 V and VCMI by 0.1 V.
+.ic v(xclkgen.m)={vdd} v(xclkgen.mb)=0 v(xclkgen.en)={vdd} v(xclkgen.enb)=0
+
 * the analog blocks as in the top level, without the logic
 Xclkgen vdd 0 clk pd p1 p1b p1e p1eb p2 p2b lat latb clkl pdb hemwin_clkgen
 Xbias vdd 0 pd vbn vcmi vcml biasok hemwin_bias
