@@ -451,19 +451,12 @@ C {lab_pin.sym} 2000 6830 0 1 {name=lcyb lab=VDD}
 T {35 fF to VDD, holds Y high when PG steps} 2060 6720 0 0 0.2 0.2 {}
 T {replica mirror} 4000 6550 0 0 0.4 0.4 {}
 T {The seven replica copies hang on PGR, a mirror of VBN, instead of PG. This takes 56 um2 of gate off the core, and VCMI and VCML rise with VBN instead of following the core overshoot, which would pump charge into the taps.} 4000 6620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 6800 0 0 {name=MN52 L=1 W=9 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 6800 0 0 {name=MN52 L=1 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 6770 0 1 {name=lmn520 lab=PGR}
 C {lab_pin.sym} 3980 6800 0 0 {name=lmn521 lab=VBN}
-C {lab_pin.sym} 4020 6850 0 1 {name=lmn522 lab=PGS}
+C {lab_pin.sym} 4020 6830 0 1 {name=lmn522 lab=VSS}
 C {lab_pin.sym} 4020 6800 0 1 {name=lmn523 lab=VSS}
-T {upper half of a stack of two 9-unit L=1 columns, 12 uA like four VBN diode units} 4060 6720 0 0 0.2 0.2 {}
-N 4020 6830 4020 6850 {lab=PGS}
-N 4020 6850 4020 6870 {lab=PGS}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 6900 0 0 {name=MN58 L=1 W=9 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3980 6900 0 0 {name=lmn581 lab=VBN}
-C {lab_pin.sym} 4020 6930 0 1 {name=lmn582 lab=VSS}
-C {lab_pin.sym} 4020 6900 0 1 {name=lmn583 lab=VSS}
-T {lower half of the stack. PGR sits only 0.4 to 0.6 V above VSS, too low for a cascode, and a single L=1 device there let VCMI move 15 mV per 100 mV of VDD (11 mV with the stack)} 4060 6960 0 0 0.2 0.2 {}
+T {four VBN diode units, 12 uA} 4060 6720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5000 6800 0 0 {name=MP44 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5020 6770 0 1 {name=lmp440 lab=VDD}
 C {lab_pin.sym} 4980 6800 0 0 {name=lmp441 lab=PGR}
