@@ -6,10 +6,13 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/hemwin.toml
 
+comma := ,
+space := $(empty) $(empty)
+
 CELLS := hemwin_ladder hemwin_comparator hemwin_clkgen hemwin_bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist logic logic-check test convert signoff clean ripple-sweep thresholds ladder-corners comparator-op phases crossings switches memory-mismatch
+.PHONY: all netlist logic logic-check test convert signoff clean ripple-sweep thresholds ladder-corners comparator-op phases crossings switches memory-mismatch probes
 
 all: netlist logic
 
@@ -113,6 +116,17 @@ switches: all
 # comparator memory over 30 fixed-seed mismatch samples at typical
 memory-mismatch: all
 	signoff sim benches/mismatch.toml memory --corner tt --samples 30 -j 3 --out build/signoff/memory_mismatch
+
+# tap probes at every corner, VFB held under the supply square wave and the full-window jump
+PROBE_CORNERS := tt ss_hot ss_cold ff_cold
+
+probes: all
+	signoff sim $(CONFIG) probe_ripple --corner $(subst $(space),$(comma),$(PROBE_CORNERS)) --schematic -j 2 --out build/signoff/probe_ripple
+	signoff sim $(CONFIG) probe_jump --corner $(subst $(space),$(comma),$(PROBE_CORNERS)) --schematic -j 2 --out build/signoff/probe_jump
+	@for probe in ripple jump; do for corner in $(PROBE_CORNERS); do \
+	  echo "== probe_$$probe $$corner (schematic)"; \
+	  $(PYTHON) benches/probe_post.py $$probe --dir build/signoff/probe_$$probe/spec/probe_$$probe/$$corner || exit 1; \
+	done; done
 
 clean:
 	rm -rf build
