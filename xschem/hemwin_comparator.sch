@@ -96,9 +96,9 @@ N 1100 600 1100 570 {lab=BR}
 C {lab_wire.sym} 1100 60 0 0 {name=w_BS lab=BS}
 C {lab_wire.sym} 1100 600 0 0 {name=w_BR lab=BR}
 T {sampling capacitors} 1100 -300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=CS model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
-T {about 90 fF, bottom plate on the driven side, kT/C and input divider} 1160 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 540 0 0 {name=CR model=cap_mim_m3_1 W=6.5 L=6.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=CS model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+T {about 64 fF, bottom plate on the driven side. Smaller than 90 fF, so VFB recovers sooner after a jump, with kT/C still in the noise budget.} 1160 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 540 0 0 {name=CR model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 T {equal to CS so feed-through and supply steps are common mode} 1160 530 0 0 0.2 0.2 {}
 N 1100 -30 1100 -60 {lab=INP}
 N 1100 -60 2300 -60 {lab=INP}
@@ -107,39 +107,39 @@ N 1100 480 2300 480 {lab=INM}
 C {lab_wire.sym} 1100 -60 0 0 {name=w_INP lab=INP}
 C {lab_wire.sym} 1100 480 0 0 {name=w_INM lab=INM}
 T {auto-zero switches} 2200 -300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 0 0 0 {name=MNZ1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 0 0 0 {name=MNZ1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 0 0 0 {name=l_MNZ1_g lab=P1E}
 C {lab_pin.sym} 2220 0 0 1 {name=l_MNZ1_b lab=VSS}
 C {lab_pin.sym} 2220 30 0 1 {name=l_MNZ1_s lab=VCMI}
-T {balanced low Vt gate, 3 um, a few kohm so the recovery current of VFB leaves no stored input} 2360 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 140 0 0 {name=MPZ1 L=0.35 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {balanced low Vt gate at 0.84 um, the smallest with a half-width dummy. A 3 um gate kicked the shared VFB pin and put most codes one too low.} 2360 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 140 0 0 {name=MPZ1 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 140 0 0 {name=l_MPZ1_g lab=P1EB}
 C {lab_pin.sym} 2220 140 0 1 {name=l_MPZ1_b lab=VDD}
 C {lab_pin.sym} 2220 110 0 1 {name=l_MPZ1_s lab=VCMI}
-T {balanced low Vt gate, 3 um, a few kohm so the recovery current of VFB leaves no stored input} 2360 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 280 0 0 {name=MNZ1D L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {balanced low Vt gate at 0.84 um, the smallest with a half-width dummy. A 3 um gate kicked the shared VFB pin and put most codes one too low.} 2360 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 280 0 0 {name=MNZ1D L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 280 0 0 {name=l_MNZ1D_g lab=P1EB}
 C {lab_pin.sym} 2220 280 0 1 {name=l_MNZ1D_b lab=VSS}
 T {half-width dummy takes the channel charge back} 2360 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 420 0 0 {name=MPZ1D L=0.35 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 420 0 0 {name=MPZ1D L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 420 0 0 {name=l_MPZ1D_g lab=P1E}
 C {lab_pin.sym} 2220 420 0 1 {name=l_MPZ1D_b lab=VDD}
 T {half-width dummy takes the channel charge back} 2360 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 560 0 0 {name=MNZ2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 560 0 0 {name=MNZ2 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 560 0 0 {name=l_MNZ2_g lab=P1E}
 C {lab_pin.sym} 2220 560 0 1 {name=l_MNZ2_b lab=VSS}
 C {lab_pin.sym} 2220 590 0 1 {name=l_MNZ2_s lab=VCMI}
 T {equal to the signal side} 2360 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 700 0 0 {name=MPZ2 L=0.35 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 700 0 0 {name=MPZ2 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 700 0 0 {name=l_MPZ2_g lab=P1EB}
 C {lab_pin.sym} 2220 700 0 1 {name=l_MPZ2_b lab=VDD}
 C {lab_pin.sym} 2220 670 0 1 {name=l_MPZ2_s lab=VCMI}
 T {equal to the signal side} 2360 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 840 0 0 {name=MNZ2D L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 840 0 0 {name=MNZ2D L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 840 0 0 {name=l_MNZ2D_g lab=P1EB}
 C {lab_pin.sym} 2220 840 0 1 {name=l_MNZ2D_b lab=VSS}
 T {equal to the signal side dummy} 2360 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 980 0 0 {name=MPZ2D L=0.35 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 980 0 0 {name=MPZ2D L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2180 980 0 0 {name=l_MPZ2D_g lab=P1E}
 C {lab_pin.sym} 2220 980 0 1 {name=l_MPZ2D_b lab=VDD}
 T {equal to the signal side dummy} 2360 970 0 0 0.2 0.2 {}
