@@ -101,13 +101,12 @@ CROSSINGS := benches/crossings.toml
 CROSS_CORNERS := ff_hot_low,ff_cold_rc_high,ss_hot_rc_low
 
 crossings: all
-	signoff sim $(CROSSINGS) ladder --corner $(CROSS_CORNERS) -j 2 --out build/signoff/crossings/ladder
-	signoff sim $(CROSSINGS) phases --corner $(CROSS_CORNERS) -j 2 --out build/signoff/crossings/phases
-	signoff sim $(CROSSINGS) startup --corner $(CROSS_CORNERS) -j 2 --out build/signoff/crossings/startup
-	signoff sim $(CROSSINGS) regen --corner $(CROSS_CORNERS) -j 2 --out build/signoff/crossings/regen
-	signoff sim $(CROSSINGS) comparator_op --corner $(CROSS_CORNERS) --schematic -j 2 --out build/signoff/crossings/comparator_op
-	signoff sim $(CROSSINGS) memory --corner $(CROSS_CORNERS) -j 2 --out build/signoff/crossings/memory
-	signoff sim $(CROSSINGS) switch --corner $(CROSS_CORNERS) --schematic -j 2 --out build/signoff/crossings/switch
+	@status=0; \
+	for bench in ladder phases startup regen comparator_op memory switch; do \
+	  signoff sim $(CROSSINGS) $$bench --corner $(CROSS_CORNERS) --schematic -j 2 \
+	    --out build/signoff/crossings/$$bench || { echo "crossings: $$bench exited with status $$?"; status=1; }; \
+	done; \
+	exit $$status
 
 # input switch resistance at the slow cold corner, 1.62 V
 switches: all

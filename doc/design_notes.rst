@@ -89,6 +89,93 @@ Latch reset kicked VCML by 0.36 V
    the convert bench at tt went from 4 to 2 wrong codes. A second equalizer across the latch inputs
    was tried first and did not help (6 wrong codes against 4).
 
+Taps 3 to 6 mV off their static value after a jump and under the supply edge
+   make probes runs two decks with the analog blocks awake at every corner: VFB held at a code centre
+   under the 100 mV supply square wave, and a 155 mV VFB jump and back. Each prints VCMI and Vtap - VFB
+   at every sampling instant for taps 1, 16 and 31. With the drawn design the worst deviation from the
+   static value is (make probes, schematic, 2026-12-25):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 14 12 14 14 14 18
+
+      * - corner
+        - probe
+        - tap 1, mV
+        - tap 16, mV
+        - tap 31, mV
+        - VCMI excursion, mV
+      * - tt
+        - ripple
+        - -3.61
+        - -4.16
+        - -4.43
+        - 17.4
+      * - ss_hot
+        - ripple
+        - -4.08
+        - -5.54
+        - +4.95
+        - 25.4
+      * - ss_cold
+        - ripple
+        - -3.99
+        - -5.23
+        - -4.82
+        - 22.6
+      * - ff_cold
+        - ripple
+        - +2.86
+        - +3.06
+        - +3.72
+        - 14.6
+      * - tt
+        - jump
+        - +0.56
+        - -5.44
+        - +0.55
+        - 14.4
+      * - ss_hot
+        - jump
+        - +2.31
+        - -4.28
+        - +2.33
+        - 15.4
+      * - ss_cold
+        - jump
+        - +2.37
+        - -3.68
+        - +2.35
+        - 15.6
+      * - ff_cold
+        - jump
+        - -0.35
+        - -5.31
+        - -0.36
+        - 12.2
+
+   The requirement is 0.5 mV. Six attempts on the bias, each on the same probes at tt, did not reach it
+   (schematic, scratch copies of the signoff deck for A1, A2, A4 and A5). The figures are for the
+   comparator with 3 um reset gates, before the drawn design.
+
+   - A1, the class-AB VCMI driver with 12.8 pF: jump 6.15 mV against 5.84 mV. Its output conductance
+     hardly rises for an excursion this small, and VCMI still recovers over about 45 ns.
+   - A2, the same with 3.2 pF: jump 5.17 mV, but the supply edge then moved VCMI further and the ripple
+     probe read 5.82 mV against 4.76 mV.
+   - A3, the VBN mirror's sink stacked or self-cascoded: VCMI moved 10.6 and 8.2 mV per 100 mV of supply
+     against 14.7 mV, but the self-cascode's lower device runs in triode and sets VCMI within 25 mV per
+     0.2 um of width.
+   - A4, the replica copies taken from the core gate: 6.3 mV per 100 mV and 12 uA less, ripple 4.30 mV,
+     but start-up slowed to 356 ns at ss_hot, and the ss_hot probe read 28.9 mV. That run started with
+     the clock disabled (benches, below), so A4 is not ruled out, and it still needs the wakeup bench.
+   - A5, A4 with a follower twice as strong: jump 5.32 mV for 24 uA more.
+   - A6, the mirror's sink as two stacked columns: ripple 4.31 mV at tt, but the jump read 5.99 mV.
+
+   With VCMI replaced by an ideal source at its static value (a diagnosis, not a design), the jump
+   error rose to 10.45 mV and the ripple error fell to 2.90 mV at tt. The jump residue is therefore
+   the taps' own recovery through the ladder's slowest mode from the charge the comparators draw, which
+   follows VFB, and the bias block is left as it was.
+
 Comparator
 ----------
 
@@ -168,6 +255,112 @@ Wrong codes at typical after the largest steps, three attempts
    the row stays open. The next step is a preamplifier whose output settles in the auto-zero phase
    with margin, so that no decision is carried into the next sample.
 
+Preamplifier gain of 3.1 to 3.6 against 4
+   The diode-loaded pair could not reach a gain of 4 without weaker loads and a lower output. The pair
+   is now W = 4 um, L = 0.25 um near weak inversion (gm/I of 18 to 24 per side), the diode loads are
+   pfet_01v8_lvt at W = 1.68 um, L = 1.4 um, and a cross-coupled pfet of a quarter of the diode's width
+   sits beside each diode. Its gate is at the diode voltage, so it is referred to VDD and ripple does
+   not change the gain. The gain is 6.44 at tt, 5.81 at ss_hot, 5.47 at ss_cold and 6.92 at ff_cold
+   (signoff sim comparator_op at four corners, schematic, 2026-12-25). The bench's first gain formula
+   left the cross-coupled pair out and printed 4.79 at tt; it now subtracts its transconductance from
+   the load's.
+
+Gain, COS, latch pair and tail, chosen together
+   The table gives the choices and their lines at the worst corner. Gain, gm and the tail current are
+   from signoff sim comparator_op at four corners (schematic, 2026-12-25). The offset lines are hand
+   estimates, referred to the input with the input divider (about 0.8) and the COS divider (about 0.6),
+   from the kit's Pelgrom slopes (3.4 mV um for nfet_01v8 and 5.5 mV um for nfet_01v8_lvt, per device).
+   The noise lines are hand estimates at 27 C. The offset and noise are judged later on the offset row
+   and the model's .noise estimate.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 20 22 58
+
+      * - choice
+        - value
+        - offset line, time constant, noise and current
+      * - tail
+        - 4/1 nfet on VBN
+        - 11.6 uA (ss_cold) to 14.0 uA (ss_hot) per comparator, 360 to 434 uA for the array
+      * - preamplifier pair
+        - 4/0.25 nfet
+        - gm 123 to 160 uS. Its own offset (4.8 mV sigma) is stored on COS and settles to e^-5 of
+          itself within the shortest P1E (13.1 ns at ss_hot, phases bench).
+      * - gain
+        - diode plus quarter-width cross-coupled pfet
+        - 5.47 (ss_cold) to 6.92 (ff_cold), output conductance 21 to 25 uS
+      * - COS
+        - 5.5 x 5.5 um MIM, about 64 fF
+        - output time constant about 2.0 to 2.4 ns with about 50 fF on each output. Its kT/C, 0.36 mV
+          at the latch input, is 0.08 mV at the input.
+      * - latch input pair
+        - 6/1 nfet
+        - 1.9 mV sigma at the latch input, 0.7 mV at the input at ss_cold
+      * - latch cross-coupled nfet
+        - 2/0.3 nfet_01v8_lvt
+        - 10 mV sigma at the latch, reduced by the latch input pair's gain and the preamplifier's.
+          tau_r 52 to 75 ps (regen bench).
+      * - CS and its replica
+        - 5.5 x 5.5 um MIM, about 64 fF
+        - kT/C of both sides 0.28 mV rms. With the preamplifier's noise on COS (0.17 mV) the input
+          noise is about 0.35 mV rms against 0.5 mV.
+
+Wrong codes at typical, second round
+   The wider top-plate reset gates that cleared the comparator's memory put most codes one too low in
+   the whole converter. The table lists each variant of the new preamplifier with its wrong codes in
+   signoff sim convert (schematic, 2026-12-25) and its memory figure (signoff sim memory).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 52 12 12 24
+
+      * - top-plate reset gates and sampling capacitors
+        - tt
+        - ss_hot
+        - memory, worst corner
+      * - 3 um gates, 90 fF
+        - 30
+        - 13
+        - 0.14 mV, ss_cold
+      * - 3 um gates, 90 fF, 30 kohm in the replica's P1 path
+        - 7
+        - 22
+        - not run
+      * - the same with 20 kohm, and with 15 kohm
+        - 9 and 9
+        - not run
+        - not run
+      * - 1.5 um gates, 90 fF
+        - 13
+        - not run
+        - 0.47 mV, ss_cold
+      * - 0.84 um gates, 90 fF
+        - 3
+        - 2
+        - 1.49 mV, ss_cold
+      * - 0.84 um gates, 64 fF (drawn)
+        - 2
+        - 4
+        - 0.83 mV, ss_cold
+
+   A whole-circuit probe at tt with the 3 um gates (scratch copy of the convert deck, comparator 16 and
+   taps 1 and 16 saved) showed why. In the 0.8 ns after P1E falls, the signal top plate moved by 23 to
+   25 mV and the replica top plate by only 9.5 to 10 mV, and the VFB pin fell by 37 to 117 mV before P1
+   opened. All 31 signal plates kick the shared pin together, so their bottom plates follow the kick,
+   while each replica plate sits on its own decoupled tap. The released channel charge then lands
+   unequally on the two sides. A resistor in the replica's P1 path gave the replica the pin's share of
+   the source resistance (31 x 1 kohm), which cut the wrong codes from 30 to 7 at tt, but it made them
+   worse at ss_hot and depends on the source resistance of VFB, so it was not kept. The drawn design
+   keeps 0.84 um gates and takes the sampling capacitors to 64 fF, so that VFB recovers sooner after a
+   jump. Every wrong code left follows a jump of 70 to 150 mV, and the memory row stays open at the
+   slow corners (signoff/pending).
+
+Memory bench load
+   The memory bench models the other 30 comparators as one input network of 30 times their width. Its
+   input switches were still drawn at 30 um for the old 1 um gates, so they now follow the 2 um gates
+   and the 64 fF capacitors.
+
 Supply ripple phase sweep
    make ripple-sweep (schematic, tt, 2026-12-25) moves both edges of the 100 mV supply square wave
    across the clock period in 2 ns steps, with the converter awake from the operating point and five
@@ -177,6 +370,55 @@ Supply ripple phase sweep
    phase. The ripple deck now puts its edges at 20 ns. The deviation is far above the 0.5 mV of the
    ripple budget line, so the ripple rows stay open; the carried decision of the function rows adds to
    it.
+
+Corner crossings
+   make crossings runs each block's shortest bench at three crossings outside CI: ff at 85 C and
+   1.62 V (ff_hot_low), ff at -40 C and 1.98 V with res and cap high (ff_cold_rc_high), and ss at 85 C
+   and 1.62 V with res and cap low (ss_hot_rc_low). The results (schematic, 2026-12-25):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 18 27 27 28
+
+      * - bench
+        - ff_hot_low
+        - ff_cold_rc_high
+        - ss_hot_rc_low
+      * - ladder, tap 1, 16, 31 error
+        - +0.13, +0.14, +0.14 mV
+        - -0.36, -0.02, +0.33 mV
+        - +1.10, +0.34, -0.42 mV
+      * - phases, LAT to P2 end, P2 end to P1E, P1 end to P2
+        - 2.97, 2.94, 1.48 ns
+        - 1.63, 1.71, 0.81 ns
+        - 3.77, 3.76, 1.78 ns
+      * - startup, t_start
+        - met
+        - met
+        - 283 ns, the slowest of the three (the fastest 189 ns)
+      * - regen, tau_r
+        - 60.2 ps
+        - 69.3 ps
+        - 72.3 ps
+      * - comparator_op, gain
+        - 6.63
+        - 6.50
+        - 6.03
+      * - memory
+        - 0.25 mV
+        - 1.23 mV
+        - 0.06 mV
+      * - switch at 0.88 V
+        - 2.16 kohm
+        - 0.46 kohm
+        - 5.63 kohm
+
+   The phase order holds, and tau_r and the gain are met at every crossing. Two figures miss. The
+   memory row reads 1.23 mV at ff_cold_rc_high, where the VFB source resistor and the sampling
+   capacitors are at their high ends, so VFB recovers slowest. It belongs with the open memory row of
+   the slow corners. Tap 1 of the ladder reads 1.10 mV at ss_hot_rc_low, above the 0.5 mV line of the
+   static tap error, and its cause is not traced yet. Both are listed here and stay open with the memory
+   and function rows.
 
 Logic
 -----
@@ -233,3 +475,17 @@ CI exited 1 after an open sign-off
    The loop that logs each run's analysis time ran under pipefail, and grep found no analysis time in
    the offset, regen and startup logs, which stopped the script (fresh-clone .ci/run of 2026-12-25).
    The loop now logs those runs as having no analysis time.
+
+The offset and regen benches measured before the bias had settled
+   The offset staircase started at 110 ns and the regen strobes at 100 ns, while the bias takes up to
+   317 ns to start at ss_hot (startup bench). Both benches now measure from 470 ns.
+
+A wired schematic netlisted its nets as net1, net2
+   xschem 3.4.7 ignores the lab attribute of a wire when it names a net, so the wired comparator first
+   netlisted its internal nodes under generated names. Each internal net of the wired schematic now
+   carries one lab_wire label. xschem prints its netlist warnings only into a log given with -l.
+
+The tap probes started with the clock generator disabled
+   After a small bias change at ss_hot, the operating point found the clock enable latch cleared and
+   P1E low, and the first P1E pulled VCML down by 0.3 V and VCMI by 0.1 V. The probe fixture now sets
+   the enable latch as the awake include does.

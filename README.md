@@ -66,6 +66,17 @@ Run the tests of the project's own scripts:
 make test
 ```
 
+Some runs are too long or too narrow for CI. Their results are recorded in `doc/design_notes.rst`.
+
+| target | run |
+|---|---|
+| `make probes` | VCMI and Vtap - VFB at taps 1, 16 and 31 at every sampling instant, under the supply square wave and after a 155 mV jump, at every corner |
+| `make memory-mismatch` | the comparator memory bench over 30 fixed-seed mismatch samples at tt |
+| `make switches` | input switch resistance at 0.72 V and 0.88 V at ss_cold and tt |
+| `make crossings` | each block's shortest bench at ff 85 C 1.62 V and with the passives against the transistors |
+| `make phases` | phase order and widths of the clock generator at every corner |
+| `make ripple-sweep`, `make thresholds`, `make ladder-corners`, `make comparator-op` | ripple phase sweep, threshold reads, ladder taps and comparator operating point |
+
 `make all` netlists the leaf schematics into `build/xschem/` and synthesises the logic into
 `build/logic/hemwin_logic.spice`, a netlist of the kit's standard cells that the whole-circuit decks
 simulate as transistors. `make signoff` runs the full sign-off, which CI runs on every change
