@@ -356,6 +356,12 @@ Wrong codes at typical, second round
    jump. Every wrong code left follows a jump of 70 to 150 mV, and the memory row stays open at the
    slow corners (signoff/pending).
 
+Memory over mismatch at typical
+   make memory-mismatch runs the memory bench over 30 fixed-seed mismatch samples at tt (schematic,
+   2026-12-25). The memory reads 0.08 to 0.32 mV, and 2 of the 30 samples exceed 0.25 mV, both after
+   the -155 mV input. The thresholds of the same samples spread with a sigma of 1.18 mV, which is the
+   comparator's offset before the offset issue.
+
 Memory bench load
    The memory bench models the other 30 comparators as one input network of 30 times their width. Its
    input switches were still drawn at 30 um for the old 1 um gates, so they now follow the 2 um gates

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan's design review lists the cases O1 to O5, L1 to L5 and B1 to B4, and a second reading of the plan
-added the cases R1 to R5. This table keeps each case as it holds for hemwin, its severity, the fix taken
+added the cases R1 to R5. The review of the first circuit found F1 to F10, and a second reading of
+their fixes G1 to G11. This table keeps each case as it holds for hemwin, its severity, the fix taken
 into the design, and the test or run that covers it with where it stands. Figures name their run and
 come from schematic simulations. A case that is still open is also listed in ``signoff/pending``.
 
@@ -29,7 +30,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
        no VDS, so its gain collapses and the latch offset is not divided.
      - serious
      - Diode loads in pfet_01v8_lvt; VCMI from a replica of the preamplifier.
-     - Open for the gain. make comparator-op (schematic, 2026-12-25): input pair VDS - VDSAT 0.124 V at ss_hot and 0.204 V at ss_cold, tail 0.065 V and 0.067 V, preamplifier gain 3.14 and 3.33.
+     - Met. signoff sim comparator_op (schematic, 2026-12-25): input pair VDS - VDSAT 0.31 V at ss_hot and ss_cold, tail 0.17 V and 0.16 V, preamplifier gain 5.81 and 5.47, and the project row preamp_gain runs in CI (F1).
    * - O3
      - COS was released 1.5 ns after P1E while the preamplifier still answered the P1E charge, which bows
        the thresholds by up to 5 mV.
@@ -135,3 +136,108 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - serious
      - The offset is found within one transient, with VFB stepped in fine steps around the tap.
      - Already handled: the offset is found within one transient, VFB stepped in 0.75 mV steps around the tap, so each sample keeps its own mismatch.
+   * - F1
+     - The preamplifier gain was 3.14 to 3.56 over the corners, below 4, so the latch offset was divided by about 2.3 with the COS divider.
+     - serious
+     - A W = 4 um pair near weak inversion, pfet_01v8_lvt diode loads with a quarter-width cross-coupled pfet beside each, its gate referred to VDD through the diode.
+     - Met. Project row preamp_gain, at least 4, runs in CI at every corner: 5.47 at ss_cold to 6.92 at ff_cold (signoff sim comparator_op, schematic, 2026-12-25).
+   * - F2
+     - The comparator remembered 3 to 5 mV of the previous input, through the top-plate reset gates and an 11 ns preamplifier output pole.
+     - serious
+     - Output equalizer ME1 (4 um) on a local pulse at the start of P1E, a preamplifier output pole of about 2 ns, and 64 fF sampling capacitors so that VFB recovers sooner.
+     - Open at the slow corners. Project row comparator_memory, at most 0.25 mV, in CI at every corner: 0.10 mV at tt, 0.06 mV at ff_cold, 0.36 mV at ss_hot and 0.83 mV at ss_cold (signoff sim memory, 2026-12-25). Wider reset gates met the row (0.14 mV) but put most codes one too low (design notes). make memory-mismatch runs it over 30 fixed-seed samples at tt: 0.08 to 0.32 mV, 2 of 30 over 0.25 mV (schematic, 2026-12-25).
+   * - F3
+     - VCMI and VCML followed the supply and VCMI took the charge of every VFB jump, which reached the taps through the replica capacitors.
+     - serious
+     - The requirement is on the taps: Vtap - VFB at the sampling instant within 0.5 mV of its static value.
+     - Open. make probes prints VCMI and Vtap - VFB at taps 1, 16 and 31 at every corner: under the supply edge the worst tap is 2.9 to 5.5 mV from its static value, and after the 155 mV jump the middle tap is 3.7 to 5.4 mV from it, against 0.5 mV (make probes, schematic, 2026-12-25). Six bias attempts and an ideal VCMI (scratch) did not bring the jump error down, which points at the charge the comparators draw from the taps (F10) (design notes).
+   * - F4
+     - With VCMI and VCML ideal, a supply edge at the sampling instant still moved Vtap - VFB by 1.4 mV through the input switches' pfet wells and gates.
+     - moderate
+     - Wells of the input switches and the drivers of their phases on a filtered supply.
+     - Not built. It needs a filtered supply pin for the array and clock generator, which this issue did not add; the ripple row stays open with it.
+   * - F5
+     - The offset and regen benches measured from 100 to 110 ns while the bias takes up to 317 ns to start at ss_hot.
+     - moderate
+     - Measure only after the bias has settled at the slowest corner.
+     - Fixed. Both benches measure from 470 ns (offset and regen rows in CI).
+   * - F6
+     - The VFB pin was 2.4 to 2.8 mV short of its source at the sampling instant after a 150 mV jump, uncounted.
+     - moderate
+     - CS as small as noise allows, and the pin-to-source difference printed.
+     - The convert bench prints the pin-to-source difference at every sampling instant; CS is now 64 fF. Largest difference @@SETTLE@@
+   * - F7
+     - The schematics had no wires, and the comparator was typed from a Python table.
+     - moderate
+     - The comparator is a wired xschem schematic and its own source.
+     - Done. xschem/hemwin_comparator.sch is drawn with its signal path wired, and scripts/gen_comparator.py is removed.
+   * - F8
+     - Active power was 1.462 mW against 1.5 mW, and the bias drew 108 uA.
+     - moderate
+     - Power budget by block, measured.
+     - The power bench prints each block's supply current and the README gives the split: @@POWER@@
+   * - F9
+     - CI took about an hour on 8 cores.
+     - serious
+     - Whole-circuit decks that do not concern wake-up start awake and step only the conversions their rows need.
+     - Done. convert, ripple and power start awake; CI prints its wall time and each deck's CPU time: @@CI@@
+   * - F10
+     - The taps carried a static error that followed VFB, up to -2.5 mV after a stay at a window end.
+     - serious
+     - Static tap error within 0.1 LSB: the top plate's share of the tap charge and the ladder's source resistance budgeted together.
+     - Open. The jump probe reads the middle tap 4 to 6 mV from its static value after a 155 mV jump at every corner, worse with an ideal VCMI, and the tap charge is the likely cause (design notes).
+   * - G1
+     - With COS cut to a third, the latch line grew by the square root of 3.
+     - serious
+     - Gain, COS, the latch pair and the tail chosen together in one table.
+     - The table is in the design notes (gain, COS, latch pair and tail). The offset row stays open (issue on offset over mismatch).
+   * - G2
+     - A gain of 4.4 with a 2.5 ns output pole needed gm/I at the weak-inversion ceiling.
+     - serious
+     - Equalize the output at the start of P1E, so the pole only settles the stored offset.
+     - Built: equalizer pulse at the start of P1E, output pole about 2 ns at a gain of 5.5 to 6.9. Memory row as F2.
+   * - G3
+     - A VCMI that is back before the sampling instant still leaves the taps short by the jump's charge times the driver's impedance.
+     - serious
+     - The requirement stated on the taps, with its levers.
+     - Open, as F3. The class-AB VCMI driver cut the tt jump error only from 5.84 to 5.17 mV at 3.2 pF and worsened the ripple error, so it was not kept (design notes).
+   * - G4
+     - nfet-only input switches do not conduct at ss_cold.
+     - serious
+     - Input switches stay low-threshold transmission gates.
+     - Met. make switches: VFB and tap gates 2.52 kohm at 0.72 V and 12.66 kohm at 0.88 V at ss_cold, 1.62 V (switch bench, schematic, 2026-12-25).
+   * - G5
+     - A feedback driver on VCMI would need its stability shown in both load states.
+     - moderate
+     - Stability row if such a driver is built.
+     - No feedback driver is built, so there is no stability row.
+   * - G6
+     - VCML at about VDD/2 starved the latch pair at ss_cold.
+     - moderate
+     - VCML set for the latch pair's overdrive at ss_cold, referred to VSS.
+     - VCML is 1.19 V at ss_cold (comparator_op), and tau_r is met there at 74.9 ps (regen bench, schematic).
+   * - G7
+     - A current source beside the diode with its gate on VSS would change the gain with ripple.
+     - moderate
+     - Its gate referred to VDD.
+     - Built: the cross-coupled pfet's gate sits at the other diode's voltage, referred to VDD.
+   * - G8
+     - With current-source loads, the off output slews back slowly after a large input.
+     - moderate
+     - Clamp or equalize the output at the start of P1E.
+     - Built: ME1 equalizes the outputs at the start of P1E, and the diode loads stay. The memory bench over 30 seeds is make memory-mismatch.
+   * - G9
+     - Filtered wells leave the gate coupling of the input switches, 0.5 to 0.7 mV per 100 mV edge.
+     - moderate
+     - The drivers of the input switches' phases on the filtered supply too.
+     - Not built, as F4.
+   * - G10
+     - A smaller COS raises the noise.
+     - moderate
+     - Noise estimated with the real COS and latch before CS is cut.
+     - Hand estimate of about 0.35 mV rms with 64 fF CS and COS (design notes). The .noise estimate is the model issue's.
+   * - G11
+     - A deck started awake may judge codes that had no sampling instant.
+     - moderate
+     - Initial conditions of a finished wake-up, codes before time zero dropped, bias current printed at time zero.
+     - Done in the awake decks and their judge (tests/test_codes_post.py).
