@@ -191,11 +191,11 @@ T {cross-coupled beside the diode, a quarter of its width, lifts the gain to 5.6
 C {sky130_fd_pr/nfet_01v8.sym} 3300 420 0 0 {name=M1 L=0.25 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 420 0 1 {name=l_M1_b lab=VSS}
 T {near weak inversion for gm/I, still a small gate on the top plate; its offset is stored} 3480 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 560 0 0 {name=M5 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 560 0 0 {name=M5 L=1 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3280 560 0 0 {name=l_M5_g lab=VBN}
 C {lab_pin.sym} 3320 590 0 1 {name=l_M5_s lab=VSS}
 C {lab_pin.sym} 3320 560 0 1 {name=l_M5_b lab=VSS}
-T {agreed tail, 4x the W=1 L=1 bias diode gives 12 uA} 3480 550 0 0 0.2 0.2 {}
+T {3.5 times the W=1 L=1 bias diode gives 10.5 uA. At 12 uA the active power was 1.56 mW.} 3480 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 700 0 0 {name=M2 L=0.25 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 700 0 1 {name=l_M2_b lab=VSS}
 T {equal to M1} 3480 690 0 0 0.2 0.2 {}
