@@ -260,8 +260,8 @@ Preamplifier gain of 3.1 to 3.6 against 4
    is now W = 4 um, L = 0.25 um near weak inversion (gm/I of 18 to 24 per side), the diode loads are
    pfet_01v8_lvt at W = 1.68 um, L = 1.4 um, and a cross-coupled pfet of a quarter of the diode's width
    sits beside each diode. Its gate is at the diode voltage, so it is referred to VDD and ripple does
-   not change the gain. The gain is 6.44 at tt, 5.81 at ss_hot, 5.47 at ss_cold and 6.92 at ff_cold
-   (signoff sim comparator_op at four corners, schematic, 2026-12-25). The bench's first gain formula
+   not change the gain. With the tail at 10.5 uA the gain is 6.27 at tt, 5.65 at ss_hot, 5.32 at
+   ss_cold and 6.77 at ff_cold (signoff sim comparator_op at four corners, schematic, 2026-12-25). The bench's first gain formula
    left the cross-coupled pair out and printed 4.79 at tt; it now subtracts its transconductance from
    the load's.
 
@@ -281,18 +281,18 @@ Gain, COS, latch pair and tail, chosen together
         - value
         - offset line, time constant, noise and current
       * - tail
-        - 4/1 nfet on VBN
-        - 11.6 uA (ss_cold) to 14.0 uA (ss_hot) per comparator, 360 to 434 uA for the array
+        - 3.5/1 nfet on VBN
+        - 10.1 uA (ss_cold) to 12.1 uA (tt) per comparator, 313 to 375 uA for the array
       * - preamplifier pair
         - 4/0.25 nfet
-        - gm 123 to 160 uS. Its own offset (4.8 mV sigma) is stored on COS and settles to e^-5 of
+        - gm 108 to 143 uS. Its own offset (4.8 mV sigma) is stored on COS and settles to e^-5 of
           itself within the shortest P1E (13.1 ns at ss_hot, phases bench).
       * - gain
         - diode plus quarter-width cross-coupled pfet
-        - 5.47 (ss_cold) to 6.92 (ff_cold), output conductance 21 to 25 uS
+        - 5.32 (ss_cold) to 6.77 (ff_cold), output conductance 19 to 23 uS
       * - COS
         - 5.5 x 5.5 um MIM, about 64 fF
-        - output time constant about 2.0 to 2.4 ns with about 50 fF on each output. Its kT/C, 0.36 mV
+        - output time constant about 2.2 to 2.6 ns with about 50 fF on each output. Its kT/C, 0.36 mV
           at the latch input, is 0.08 mV at the input.
       * - latch input pair
         - 6/1 nfet
@@ -339,10 +339,14 @@ Wrong codes at typical, second round
         - 3
         - 2
         - 1.49 mV, ss_cold
-      * - 0.84 um gates, 64 fF (drawn)
+      * - 0.84 um gates, 64 fF, tail 12 uA
         - 2
         - 4
         - 0.83 mV, ss_cold
+      * - the same with the tail at 10.5 uA (drawn)
+        - see the README
+        - see the README
+        - 0.90 mV, ss_cold
 
    A whole-circuit probe at tt with the 3 um gates (scratch copy of the convert deck, comparator 16 and
    taps 1 and 16 saved) showed why. In the 0.8 ns after P1E falls, the signal top plate moved by 23 to
@@ -361,6 +365,16 @@ Memory over mismatch at typical
    2026-12-25). The memory reads 0.08 to 0.32 mV, and 2 of the 30 samples exceed 0.25 mV, both after
    the -155 mV input. The thresholds of the same samples spread with a sigma of 1.18 mV, which is the
    comparator's offset before the offset issue.
+
+Active power of 1.56 mW with the new comparator
+   The power bench at tt read 1.559 mW against 1.5 mW (CI signoff run of the design with a 12 uA tail,
+   2026-12-25): the clock generator drew 181 uA and the array 571 uA, 27 and 23 uA more than the first
+   circuit, for the wider input switches, latch-side reset gates and the equalizer. Three ways back
+   were run with signoff sim power and memory (schematic, 2026-12-25). Input switches of 1 um and a
+   shorter equalizer pulse gave 1.512 mW, and the same with 0.84 um latch-side reset gates 1.488 mW,
+   but the memory rose to 2.29 and 3.89 mV at ss_cold. A tail of 9 uA gave 1.351 mW with the memory at
+   about 1 mV at every corner. The drawn tail of 10.5 uA gives 1.455 mW, and the memory is 0.20 mV at
+   ff_cold, 0.26 mV at tt, 0.40 mV at ss_hot and 0.90 mV at ss_cold, which stays open.
 
 Memory bench load
    The memory bench models the other 30 comparators as one input network of 30 times their width. Its
