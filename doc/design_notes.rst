@@ -357,7 +357,7 @@ Wrong codes at typical, second round
    the source resistance (31 x 1 kohm), which cut the wrong codes from 30 to 7 at tt, but it made them
    worse at ss_hot and depends on the source resistance of VFB, so it was not kept. The drawn design
    keeps 0.84 um gates and takes the sampling capacitors to 64 fF, so that VFB recovers sooner after a
-   jump. Every wrong code left follows a jump of 70 to 150 mV, and the memory row stays open at the
+   jump, and its tail is 10.5 uA for the power row (below). Every wrong code left follows a jump of 70 to 150 mV, and the memory row stays open at the
    slow corners (signoff/pending).
 
 Memory over mismatch at typical
