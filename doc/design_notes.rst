@@ -343,9 +343,9 @@ Wrong codes at typical, second round
         - 2
         - 4
         - 0.83 mV, ss_cold
-      * - the same with the tail at 10.5 uA (drawn)
-        - see the README
-        - see the README
+      * - the same with the tail at 10.5 uA (drawn, CI signoff run)
+        - 2
+        - 4
         - 0.90 mV, ss_cold
 
    A whole-circuit probe at tt with the 3 um gates (scratch copy of the convert deck, comparator 16 and

@@ -24,7 +24,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - serious
      - MIM on every tap, sized against the ladder's wake-up settling; VCMI referred to VSS; a code-centre
        budget of 0.1 LSB each for static, settling, systematic, ripple and memory errors.
-     - Taps carry 0.25 pF MIM each and VCMI and VCML are referred to VSS. The ripple row runs in CI at every corner and is open: 26 wrong codes at tt, 16 to 36 over the corners (signoff run of 2026-12-25). The ripple phase sweep (make ripple-sweep, tt) put the ripple deck's edges at the worst phase, 20 ns. make thresholds (tt, no mismatch, 2026-12-25) read -1.10 mV at tap 1, -1.77 mV at tap 8 and -0.18 mV at tap 24, and the decisions at taps 16 and 31 toggle, so no threshold is read there (design notes).
+     - Taps carry 0.25 pF MIM each and VCMI and VCML are referred to VSS. The ripple row runs in CI at every corner and is open: 23 wrong codes at tt, 19 to 45 over the corners (CI signoff run of 2026-12-25, the drawn comparator). The ripple phase sweep (make ripple-sweep, tt) put the ripple deck's edges at the worst phase, 20 ns. make thresholds (tt, no mismatch, 2026-12-25) read -1.10 mV at tap 1, -1.77 mV at tap 8 and -0.18 mV at tap 24, and the decisions at taps 16 and 31 toggle, so no threshold is read there (design notes).
    * - O2
      - Standard-threshold diode loads at ss_hot and ss_cold with VCMI at 0.95 V leave the input pair with
        no VDS, so its gain collapses and the latch offset is not divided.
@@ -37,13 +37,13 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - serious
      - COS is released by P1E itself; balanced P1E switches with dummies, whose unstored mismatch has
        its own budget line.
-     - COS is released by P1E itself, with half-width dummies. The function rows run at every corner and are open: 2 wrong codes at tt, up to 28 at ff_cold (signoff run of 2026-12-25).
+     - COS is released by P1E itself, with half-width dummies. The function rows run at every corner and are open: 2 wrong codes at tt, 4 at ss_hot, 2 at ss_cold and 28 at ff_cold (CI signoff run of 2026-12-25, the drawn comparator).
    * - O4
      - With standard devices at ss_cold and 1.62 V the latch inverters never both conduct, so tau_r is
        0.2 to 0.5 ns.
      - serious
      - Cross-coupled pair in nfet_01v8_lvt and pfet_01v8_lvt.
-     - Met. The regen bench runs at every corner: tau_r 59.7 to 124.6 ps, worst at ss_hot (signoff run of 2026-12-25).
+     - Met. The regen bench runs at every corner from 470 ns: tau_r 52.3 to 74.7 ps, worst at ss_cold (CI signoff run of 2026-12-25).
    * - O5
      - A standard nfet PD switch at the VRN end is at threshold at ss_cold and adds several kohm that the
        end segment cannot absorb.
@@ -61,7 +61,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
        count and raise VALID over codes from an unbiased array.
      - serious
      - BIASOK joins PD in the logic's asynchronous reset, and stays low until the supply can convert.
-     - BIASOK joins PD in the logic's reset. The powerup_zero and powerup_full benches ramp VDD slowly with PD low, starting the sequencer at zero and at its terminal count; both clear and raise VALID at 1.562 V at ss_cold, but 11 codes after VALID are wrong in each, the same errors as the function row there (signoff run of 2026-12-25). Open.
+     - BIASOK joins PD in the logic's reset. The powerup_zero and powerup_full benches ramp VDD slowly with PD low, starting the sequencer at zero and at its terminal count; both clear and raise VALID at 1.562 V at ss_cold, and 2 and 1 codes after VALID are wrong (CI signoff run of 2026-12-25, the drawn comparator). Open.
    * - L3
      - In power-down every SR latch sits with both inputs high from a symmetric operating point and draws
        1 to 3 mA.
@@ -74,7 +74,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
        not wait.
      - moderate
      - The startup bench carries the array's loads; the sequencer counts from BIASOK.
-     - The startup bench carries the array's loads on VBN, VCMI and VCML (t_start at most 316.7 ns). The wakeup and convert benches judge every code after VALID; the project row wakeup_codes is open with 0 to 19 wrong codes over the corners (signoff run of 2026-12-25).
+     - The startup bench carries the array's loads on VBN, VCMI and VCML (t_start at most 305.3 ns, ss_cold). The wakeup and convert benches judge every code after VALID; the project row wakeup_codes is open with 0 to 19 wrong codes over the corners, 19 of 19 at ff_cold (CI signoff run of 2026-12-25).
    * - L5
      - A plain inverter on CLK draws about 0.64 uA in power-down at ff, 1.98 V and 85 C.
      - moderate
@@ -93,30 +93,30 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - serious
      - Latch line written as sigma / (A x input divider x COS divider); preamplifier memory has its own
        code-centre line, met by an equalizing switch at the start of P1E.
-     - The convert bench steps the 32 code centres in a converging zig-zag with jumps up to 155 mV. The preamplifier still carries 2 to 4 % of the previous decision into the next sample, which is what the open function rows show (signoff run of 2026-12-25; design notes).
+     - The convert bench steps the 32 code centres in a converging zig-zag with jumps up to 155 mV. The preamplifier output is now equalized at the start of P1E (F2), and the memory bench reads 0.20 to 0.90 mV over the corners; the wrong codes left at tt follow the largest jumps (CI signoff run of 2026-12-25; design notes).
    * - B3
      - At about 5 CPU minutes per simulated microsecond, the benches fill about 30 minutes of CI on 8
        cores before any fault is planted.
      - serious
      - Circuit faults aimed at the comparator's short rows; CPU time of every deck logged in CI.
-     - Whole-circuit decks take 2 to 42 CPU minutes each, the ff_cold ones the longest (ripple at ff_cold 41.7 minutes); the CPU time of every deck is logged by CI. CI does not fit in 30 minutes on 8 cores: its signoff run took 3671 s of wall time on 8 cores (2026-12-25), set by the ff_cold decks. No circuit fault is planted yet (pending).
+     - Whole-circuit decks take 2 to 39 CPU minutes each, the ff_cold ones the longest (ripple at ff_cold 38.6 minutes, convert 35.4); the CPU time of every deck is logged by CI. CI does not fit in 30 minutes on 8 cores: the clean-clone .ci/run took 3256 s of wall time (2026-12-25). No circuit fault is planted yet (pending).
    * - B4
      - With 30 seeds, a true 3 sigma of 2.5 mV fails the 3.0 mV row at one corner 6 % of the time.
      - moderate
      - The comparator is designed for 3 sigma of 2.4 mV or less.
-     - Open: 3 sigma of 6.55 mV at tt over 30 samples, and samples beyond the sweep at ss_hot and ss_cold (signoff run of 2026-12-25).
+     - Open: mean plus 3 sigma of 3.91 mV at tt and 6.70 mV at ss_hot over 30 samples, every sample read inside the sweep (CI signoff run of 2026-12-25).
    * - R1
      - With a 1 ms supply ramp at ss and -40 C, BIASOK rose near 1.4 V and VALID followed 0.4 us later,
        so some 3000 codes were marked valid below 1.62 V.
      - serious
      - A supply detector gates BIASOK, with a trip that rises at cold and slow corners.
-     - A supply detector gates BIASOK (trip 1.45 to 1.56 V over 30 mismatch samples at ss_cold, startup bench). Conversion down to the trip is not yet right at ss_cold: see L2. Open.
+     - A supply detector gates BIASOK (trip 1.45 to 1.56 V over 30 mismatch samples at ss_cold, startup bench). Conversion down to the trip is not yet right at ss_cold (2 and 1 wrong codes): see L2. Open.
    * - R2
      - Comparator charge bends the ladder. A long stay at a window end followed by a step to the middle
        leaves up to 0.6 LSB one period later, which a scrambled sequence never shows.
      - serious
      - The convert bench rests six periods at each window end and then steps to the middle.
-     - The convert bench rests six periods at each window end and steps to the middle; the ladder segments are 1.5 kohm and the input pair smaller. One of the two wrong codes at tt is the step after the rest at code 15 (signoff run of 2026-12-25). Open with the function rows.
+     - The convert bench rests six periods at each window end and steps to the middle; the ladder segments are 1.5 kohm and the input pair smaller. Open with the function rows (CI signoff run of 2026-12-25).
    * - R3
      - No row holds the offset of the drawn comparator, so a layout coupling of 0.5 fF from P1E to one
        preamplifier input (about 9 mV) would pass every check.
@@ -165,7 +165,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - The VFB pin was 2.4 to 2.8 mV short of its source at the sampling instant after a 150 mV jump, uncounted.
      - moderate
      - CS as small as noise allows, and the pin-to-source difference printed.
-     - The convert bench prints the pin-to-source difference at every sampling instant; CS is now 64 fF. Largest difference @@SETTLE@@
+     - The convert bench prints the pin-to-source difference at every sampling instant; CS is now 64 fF. The largest difference is 0.91 mV at tt, 2.83 mV at ss_hot and 2.87 mV at ss_cold (CI signoff run, 2026-12-25). The datasheet statement of the drive requirement is the datasheet issue's.
    * - F7
      - The schematics had no wires, and the comparator was typed from a Python table.
      - moderate
@@ -175,12 +175,12 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - Active power was 1.462 mW against 1.5 mW, and the bias drew 108 uA.
      - moderate
      - Power budget by block, measured.
-     - The power bench prints each block's supply current and the README gives the split: @@POWER@@
+     - The power bench prints each block's supply current and the README gives the split. Met at 1.455 mW at tt: clock generator 180.5 uA, bias 108.3 uA, array 513.6 uA, logic 6.1 uA (CI signoff run, 2026-12-25). The tail was cut from 12 to 10.5 uA for it, and the plan's 1.35 mW is not reached.
    * - F9
      - CI took about an hour on 8 cores.
      - serious
      - Whole-circuit decks that do not concern wake-up start awake and step only the conversions their rows need.
-     - Done. convert, ripple and power start awake; CI prints its wall time and each deck's CPU time: @@CI@@
+     - Done. convert, ripple and power start awake; CI prints its wall time and each deck's CPU time. Open on time: the clean-clone .ci/run took 3256 s of wall time on 8 cores (2026-12-25), over the 45 minutes, with the ff_cold convert and ripple decks at 35 and 39 CPU minutes and the power-up decks starting last.
    * - F10
      - The taps carried a static error that followed VFB, up to -2.5 mV after a stay at a window end.
      - serious
