@@ -65,7 +65,7 @@ vtap taps 0 0.8
 xrtap taps tap 0 sky130_fd_pr__res_high_po w=1 l=3.1
 xctap tap 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1
 * step VFB by 0.75 mV a cycle with 1 ns ramps in P2, from 15 mV below the tap
-* The staircase starts at 470 ns, after the bias start-up (317 ns at ss_hot).
+* The staircase starts at 470 ns, after the bias start-up, which takes up to about 320 ns.
 .param vstart=-15m vstep=0.75m tfirst=470n
 bfbs fbs 0 v = 0.8 + vstart + vstep * (floor(max(time - tfirst, 0) / 40n) + min(1, max(time - tfirst, 0) / 1n - 40 * floor(max(time - tfirst, 0) / 40n)))
 xrfb fbs vfb 0 sky130_fd_pr__res_high_po w=1 l=3.1

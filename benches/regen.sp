@@ -64,7 +64,7 @@ cvcmlload vcml 0 9p
 vtap taps 0 0.8
 xrtap taps tap 0 sky130_fd_pr__res_high_po w=1 l=3.1
 xctap tap 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1
-* The steps start at 470 ns, after the bias start-up (317 ns at ss_hot).
+* The steps start at 470 ns, after the bias start-up, which takes up to about 320 ns.
 vfbs fbs 0 pwl(0 0.8 470n 0.8 471n 0.8005 510n 0.8005 511n 0.7995 550n 0.7995 551n 0.801 590n 0.801 591n 0.799)
 xrfb fbs vfb 0 sky130_fd_pr__res_high_po w=1 l=3.1
 
