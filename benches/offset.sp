@@ -64,9 +64,10 @@ cvcmlload vcml 0 9p
 vtap taps 0 0.8
 xrtap taps tap 0 sky130_fd_pr__res_high_po w=1 l=3.1
 xctap tap 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1
-* step VFB by 0.75 mV a cycle with 1 ns ramps in P2, from 15 mV below the tap
-* The staircase starts at 470 ns, after the bias start-up, which takes up to about 320 ns.
-.param vstart=-15m vstep=0.75m tfirst=470n
+* step VFB a cycle with 1 ns ramps in P2, from vstart below the tap
+* The bias starts at its operating point, and VCMI settles within about 190 ns at ss_hot, so
+* the staircase starts at 270 ns.
+.param vstart=-15m vstep=3m tfirst=270n
 bfbs fbs 0 v = 0.8 + vstart + vstep * (floor(max(time - tfirst, 0) / 40n) + min(1, max(time - tfirst, 0) / 1n - 40 * floor(max(time - tfirst, 0) / 40n)))
 xrfb fbs vfb 0 sky130_fd_pr__res_high_po w=1 l=3.1
 
@@ -76,52 +77,111 @@ cload_d d 0 5f
 
 .control
 set num_threads=1
-save v(vdd) v(d) v(lat)
-tran 0.5n 2160n
+save v(vdd) v(d) v(lat) v(vbn)
 
-* read D after the decision on each step, the first step is sampled at 460 ns
-let half = v(vdd)[1] / 2
-let nstep = 41
-let decision = 0 * vector(nstep)
-let missing = 0
-let k = 0
-while k < nstep
-  let tread = 510n + 40n * k
-  let dk = -1
-  meas tran dk find v(d) at=$&tread
-  if dk < -0.5
-    let missing = missing + 1
-  end
-  if dk > half
-    let decision[k] = 1
-  end
-  let k = k + 1
-end
-print decision
+* search the threshold in passes: 3 mV steps over +/-15 mV, then 0.75 mV steps across
+* 9 mV around the first estimate; a fine pass that misses the flip falls back to 0.75 mV
+* steps over the whole +/-15 mV
+let pass = 0
+let done = 0
+let failed = 0
+let vbegin = -15
+let vinc = 3
+let nstep = 11
+while done = 0
+  let vstart_v = vbegin / 1000
+  let vstep_v = vinc / 1000
+  alterparam vstart = $&vstart_v
+  alterparam vstep = $&vstep_v
+  reset
+  let tstop = 320n + 40n * nstep
+  tran 0.5n $&tstop
 
-* take the threshold from the count of low decisions, which is halfway across the flip
-* when there is one flip, and the middle of the toggling when the decisions near the
-* threshold toggle (the previous decision leaves some memory)
-let flips = 0
-let zeros = 0
-let k = 0
-while k < nstep
-  if decision[k] = 0
-    let zeros = zeros + 1
-  end
-  if k > 0
-    if decision[k] - decision[k - 1] <> 0
-      let flips = flips + 1
+  * check that the bias sat at its operating point from time zero
+  if pass = 0
+    meas tran vbn_zero find v(vbn) at=10n
+    meas tran vbn_first find v(vbn) at=260n
+    let vbn_move = abs(vbn_first - vbn_zero) * 1000
+    echo "offset: VBN moved $&vbn_move mV before the first step"
+    if vbn_move > 2
+      echo "offset: the bias was still starting at the first step"
+      let failed = 1
     end
   end
-  let k = k + 1
+
+  * read D after the decision on each step; step k is sampled at 260 ns + 40 ns k
+  let half = v(vdd)[1] / 2
+  let decision = 0 * vector(nstep)
+  let missing = 0
+  let k = 0
+  while k < nstep
+    let tread = 310n + 40n * k
+    let dk = -1
+    meas tran dk find v(d) at=$&tread
+    if dk < -0.5
+      let missing = missing + 1
+    end
+    if dk > half
+      let decision[k] = 1
+    end
+    let k = k + 1
+  end
+  print decision
+
+  * take the threshold from the count of low decisions, which is halfway across the flip
+  * when there is one flip, and the middle of the toggling when the decisions near the
+  * threshold toggle (the previous decision leaves some memory)
+  let flips = 0
+  let zeros = 0
+  let k = 0
+  while k < nstep
+    if decision[k] = 0
+      let zeros = zeros + 1
+    end
+    if k > 0
+      if decision[k] - decision[k - 1] <> 0
+        let flips = flips + 1
+      end
+    end
+    let k = k + 1
+  end
+  let crossed = 0
+  if missing = 0 & decision[0] = 0 & decision[nstep - 1] = 1
+    let crossed = 1
+  end
+
+  * choose the next pass
+  if failed = 1
+    let done = 1
+  else
+    if crossed = 1
+      let threshold = vbegin + vinc * (zeros - 0.5)
+      if pass = 0
+        let vbegin = threshold - 4.5
+        let vinc = 0.75
+        let nstep = 13
+      else
+        let done = 1
+      end
+    else
+      if pass = 1
+        echo "offset: the fine pass missed the flip, sweeping +/-15 mV in 0.75 mV steps"
+        let vbegin = -15
+        let vinc = 0.75
+        let nstep = 41
+      else
+        echo "offset: the sweep does not start low and end high (missing $&missing)"
+        let failed = 1
+        let done = 1
+      end
+    end
+  end
+  let pass = pass + 1
 end
-if missing = 0 & decision[0] = 0 & decision[nstep - 1] = 1
-  let offset = -15 + 0.75 * (zeros - 0.5)
-  echo "offset_mv = $&offset"
-  echo "offset: $&flips changes of decision across the sweep"
-else
-  echo "offset: the sweep does not start low and end high (missing $&missing)"
+
+if failed = 0
+  echo "offset_mv = $&threshold"
+  echo "offset: $&flips changes of decision across the last pass, $&pass passes"
 end
 .endc
 .end

@@ -64,8 +64,9 @@ cvcmlload vcml 0 9p
 vtap taps 0 0.8
 xrtap taps tap 0 sky130_fd_pr__res_high_po w=1 l=3.1
 xctap tap 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1
-* The steps start at 470 ns, after the bias start-up, which takes up to about 320 ns.
-vfbs fbs 0 pwl(0 0.8 470n 0.8 471n 0.8005 510n 0.8005 511n 0.7995 550n 0.7995 551n 0.801 590n 0.801 591n 0.799)
+* The bias starts at its operating point and VCMI settles within about 190 ns at ss_hot, so the
+* steps start at 270 ns.
+vfbs fbs 0 pwl(0 0.8 270n 0.8 271n 0.8005 310n 0.8005 311n 0.7995 350n 0.7995 351n 0.801 390n 0.801 391n 0.799)
 xrfb fbs vfb 0 sky130_fd_pr__res_high_po w=1 l=3.1
 
 * comparator under test, D into a logic input
@@ -75,7 +76,7 @@ cload_d d 0 5f
 .control
 set num_threads=1
 save v(vdd) v(lat) v(xdut.oa) v(xdut.ob) v(d)
-tran 10p 680n
+tran 10p 480n
 
 * grow the latch output difference from 50 mV to 400 mV after each strobe
 let diff = abs(v(xdut.oa) - v(xdut.ob))
@@ -85,7 +86,7 @@ let found = 0
 let tstrobe = 0
 let tlow = 0
 let thigh = 0
-foreach k 13 14 15 16
+foreach k 8 9 10 11
   meas tran tstrobe when v(lat)=$&half rise=$k
   if tstrobe > 0
     let tfrom = tstrobe

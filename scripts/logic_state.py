@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write .ic lines that put the expanded logic's flip-flops into a named state."""
+"""Write operating-point holders that put the expanded logic's flip-flops into a named state."""
 
 import argparse
 import re
@@ -97,13 +97,20 @@ def flip_flop_levels(instances, cell_ports, state):
     return levels
 
 
-def format_ic(levels, path, high):
+def holder(name, node, value):
+    """A source that holds node at value for the operating point and lets go 1 ps later."""
+    return f"{name} {node} 0 I = time < 1p ? (v({node}) - {value}) : 0"
+
+
+def format_holders(levels, path, high):
     lines = []
+    count = 0
     for instance, cell, output, level in levels:
-        nodes = [f"v({path}.{instance.lower()}.{node})={high if node_level == level else 0}"
-                 for node, node_level in STORAGE[cell]]
         lines.append(f"* {output} = {level}")
-        lines.append(".ic " + " ".join(nodes))
+        for node, node_level in STORAGE[cell]:
+            count += 1
+            value = high if node_level == level else 0
+            lines.append(holder(f"Bhold_logic{count}", f"{path}.{instance.lower()}.{node}", value))
     return "\n".join(lines) + "\n"
 
 
@@ -128,9 +135,10 @@ def main(argv=None):
         return 1
 
     header = (f"* logic state {' '.join(args.set)}, written by scripts/logic_state.py "
-              f"from {args.netlist}; do not edit\n")
+              f"from {args.netlist}; do not edit\n"
+              "* Each storage node is held through 1 S for the operating point and let go 1 ps later.\n")
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(header + format_ic(levels, args.path, args.high))
+    Path(args.out).write_text(header + format_holders(levels, args.path, args.high))
     print(f"logic_state: wrote {args.out} with {len(levels)} flip-flops")
     return 0
 

@@ -20,15 +20,14 @@ def written(tmp_path, case, state=STATE):
 
 
 def ic_lines(path):
-    """Each .ic line's node levels by instance and node."""
+    """Each holder's level by instance and node."""
     levels = {}
     for line in path.read_text().splitlines():
-        if not line.startswith(".ic "):
+        if not line.startswith("Bhold_"):
             continue
-        for item in line.split()[1:]:
-            node, value = item.split("=")
-            instance, storage = node[2:-1].split(".")[-2:]
-            levels[(instance, storage)] = float(value)
+        fields = line.split()
+        instance, storage = fields[1].split(".")[-2:]
+        levels[(instance, storage)] = float(fields[-3].rstrip(")"))
     return levels
 
 
@@ -44,7 +43,8 @@ def test_known_answer(tmp_path):
         assert levels[(instance, "a_1283_21#")] == 1.8 * (1 - level)
         assert levels[(instance, "a_543_47#")] == 1.8 * (1 - level)
     assert not any(instance == "xu2" for instance, _ in levels)
-    assert "v(xdut.xlogic.xu1.a_1108_47#)=1.8" in output.read_text()
+    assert ("xdut.xlogic.xu1.a_1108_47# 0 I = time < 1p ? (v(xdut.xlogic.xu1.a_1108_47#) - 1.8) : 0"
+            in output.read_text())
 
 
 def test_flip_flop_without_state_fails(tmp_path):
