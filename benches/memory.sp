@@ -63,10 +63,10 @@ cvcmlload vcml 0 9p
 * sampling load of the other 30 comparators: one input network of 30 times their width and capacitance
 * Its top plate floats in P2 and is reset on P1E, so the VFB pin takes the jump's charge as in the array.
 vtapmean tapmean 0 0.8
-xlvn fbload p1 vfb 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xlvp fbload p1b vfb vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=60 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xltn fbload p2 tapmean 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xltp fbload p2b tapmean vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=60 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xlvn fbload p1 vfb 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=30 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xlvp fbload p1b vfb vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=30 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xltn fbload p2 tapmean 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=30 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xltp fbload p2b tapmean vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=30 nf=1 ad=8.7 as=8.7 pd=60.6 ps=60.6
 xlcs ltop fbload sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 mf=30
 xlzn ltop p1e vcmi 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=25.2 nf=1 ad=7.3 as=7.3 pd=51 ps=51
 xlzp ltop p1eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=25.2 nf=1 ad=7.3 as=7.3 pd=51 ps=51

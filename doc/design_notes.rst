@@ -261,15 +261,17 @@ Preamplifier gain of 3.1 to 3.6 against 4
    pfet_01v8_lvt at W = 1.68 um, L = 1.4 um, and a cross-coupled pfet of a quarter of the diode's width
    sits beside each diode. Its gate is at the diode voltage, so it is referred to VDD and ripple does
    not change the gain. With the tail at 10.5 uA the gain is 6.27 at tt, 5.65 at ss_hot, 5.32 at
-   ss_cold and 6.77 at ff_cold (signoff sim comparator_op at four corners, schematic, 2026-12-25). The bench's first gain formula
-   left the cross-coupled pair out and printed 4.79 at tt; it now subtracts its transconductance from
-   the load's.
+   ss_cold and 6.77 at ff_cold (signoff sim comparator_op at four corners, schematic, 2026-12-25).
+   The bench's first gain formula left the cross-coupled pair out and printed 4.79 at tt; it now
+   subtracts its transconductance from the load's. The pair was later cut to W = 2 um to lower the
+   charge that each comparator draws from its tap (taps bent by the charge, below), which gives 5.51
+   at tt, 5.04 at ss_hot, 4.61 at ss_cold and 5.88 at ff_cold (same bench).
 
 Gain, COS, latch pair and tail, chosen together
    The table gives the choices and their lines at the worst corner. Gain, gm and the tail current are
-   from signoff sim comparator_op at four corners (schematic, 2026-12-25). The offset lines are hand
-   estimates, referred to the input with the input divider (about 0.8) and the COS divider (about 0.6),
-   from the kit's Pelgrom slopes (3.4 mV um for nfet_01v8 and 5.5 mV um for nfet_01v8_lvt, per device).
+   from signoff sim comparator_op at four corners (schematic, 2026-12-25, the drawn 2 um pair). The
+   offset lines are hand estimates, referred to the input with the input divider (about 0.8) and the
+   COS divider (about 0.6), from the kit's Pelgrom slopes (3.4 mV um for nfet_01v8 and 5.5 mV um for nfet_01v8_lvt, per device).
    The noise lines are hand estimates at 27 C. The offset and noise are judged later on the offset row
    and the model's .noise estimate.
 
@@ -284,12 +286,13 @@ Gain, COS, latch pair and tail, chosen together
         - 3.5/1 nfet on VBN
         - 10.1 uA (ss_cold) to 12.1 uA (tt) per comparator, 313 to 375 uA for the array
       * - preamplifier pair
-        - 4/0.25 nfet
-        - gm 108 to 143 uS. Its own offset (4.8 mV sigma) is stored on COS and settles to e^-5 of
-          itself within the shortest P1E (13.1 ns at ss_hot, phases bench).
+        - 2/0.25 nfet
+        - gm 94 to 121 uS. Its own offset (6.8 mV sigma) is stored on COS and settles to e^-5 of
+          itself within the shortest P1E (13.1 ns at ss_hot, phases bench). Its gate in series with
+          CS is part of the charge drawn from the tap, 2.8 fF per volt less than at W = 4 um.
       * - gain
         - diode plus quarter-width cross-coupled pfet
-        - 5.32 (ss_cold) to 6.77 (ff_cold), output conductance 19 to 23 uS
+        - 4.61 (ss_cold) to 5.88 (ff_cold), output conductance 18.6 to 22.3 uS
       * - COS
         - 5.5 x 5.5 um MIM, about 64 fF
         - output time constant about 2.2 to 2.6 ns with about 50 fF on each output. Its kT/C, 0.36 mV
@@ -378,8 +381,8 @@ Active power of 1.56 mW with the new comparator
 
 Memory bench load
    The memory bench models the other 30 comparators as one input network of 30 times their width. Its
-   input switches were still drawn at 30 um for the old 1 um gates, so they now follow the 2 um gates
-   and the 64 fF capacitors.
+   input switches were still drawn at 30 um for the old 1 um gates, so they were taken to 60 um for the
+   2 um gates and the 64 fF capacitors, and back to 30 um with the drawn 1 um gates.
 
 Supply ripple phase sweep
    make ripple-sweep (schematic, tt, 2026-12-25) moves both edges of the 100 mV supply square wave
@@ -390,6 +393,79 @@ Supply ripple phase sweep
    phase. The ripple deck now puts its edges at 20 ns. The deviation is far above the 0.5 mV of the
    ripple budget line, so the ripple rows stay open; the carried decision of the function rows adds to
    it.
+
+Taps bent by the charge that the comparators draw
+   The middle tap's error follows where VFB has been. A copy of the jump probe at tt with a current
+   meter on comparator 16's tap (scratch deck, schematic, 2026-12-25) read tap 16 at the sampling
+   instant 0.15 mV from its ideal value with VFB in the middle of the window, -5.3 mV after five samples
+   at the bottom and +3.6 mV after five at the top, moving between the two with a time constant of
+   about 70 ns. A single comparator between an ideal tap and an ideal VFB (scratch deck, tt) draws
+   13.6 fF times Vtap - VFB from its tap every cycle, about 4.8 fF of it from the 2 um input switches
+   on the bottom plate and 5.6 fF from the 4 um preamplifier gate in series with CS. A linear model of
+   the ladder with 31 such loads gives +/-4.8 mV at tap 16 for VFB at either window end, close to the
+   probe, against 0.5 mV for the static tap line. This corrects the entry on the ladder above, which
+   read the bend from the threshold deck, where VFB sits next to the tap under test and the loads sum
+   to little. It is the wrong code at tt after the long rest at the bottom of the window (1581 ns in
+   the convert bench). The segments cannot fall much below 1.5 kohm, because the end segments absorb
+   the 1 kohm sources and the PD switch.
+
+   Attempts on the comparator (signoff sim convert at each corner, schematic, 2026-12-25; the tap
+   charge from the single-comparator deck at tt):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 44 12 9 9 9 9
+
+      * - variant
+        - tap charge
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - 2 um input switches, 4 um pair (CI signoff run)
+        - 13.6 fF
+        - 2
+        - 4
+        - 2
+        - 28
+      * - 1 um input switches
+        - 11.2 fF
+        - 1
+        - not run
+        - not run
+        - not run
+      * - 2 um pair
+        - 10.8 fF
+        - 3
+        - 4
+        - 2
+        - 32
+      * - 1 um input switches and 2 um pair (drawn)
+        - 8.9 fF
+        - 0
+        - 5
+        - 5
+        - 22
+      * - S2 and R2 on a shared ideal 0.8 V node in place of the tap (a diagnosis)
+        - not measured
+        - 17
+        - not run
+        - not run
+        - not run
+
+   The drawn variant clears tt and draws less power (1.429 mW against 1.455 mW, signoff sim power),
+   with a preamplifier gain of 4.61 to 5.88 (signoff sim comparator_op), tau_r of 52.2 to 73.5 ps
+   (signoff sim regen) and an offset of 4.46 mV at tt (mean plus 3 sigma, 30 samples), against 4.40 mV
+   before. Its 1 um gates are 26.6 kohm at 0.88 V at ss_cold (switch bench), so the sampling network
+   is slower at the slow corners: the VFB pin is up to 3.7 mV from its source at the sampling instant
+   at ss_cold, against 2.8 mV before, and the wrong codes there follow that lag (F6). The shared node
+   cut the dependence of tap 16 on VFB to +/-1.4 mV (jump probe copy), but the replica's switch charge
+   no longer returned to the tap and lifted the taps by 3 to 5 mV, so nearly every code read one too
+   high; behind 3 kohm and 12.8 pF it gave 22 wrong codes. Removing the bend therefore needs the
+   bottom plates' charge from a node other than the tap: a driver at 0.8 V that stays within about
+   3 mV under the 0.8 uA that follows VFB (below about 4 kohm), within 5 mV of the middle tap, with
+   dummies on the replica's bottom plate and a stability row. That is the next step on the function
+   rows.
 
 Corner crossings
    make crossings runs each block's shortest bench at three crossings outside CI: ff at 85 C and
@@ -509,3 +585,39 @@ The tap probes started with the clock generator disabled
    After a small bias change at ss_hot, the operating point found the clock enable latch cleared and
    P1E low, and the first P1E pulled VCML down by 0.3 V and VCMI by 0.1 V. The probe fixture now sets
    the enable latch as the awake include does.
+
+The offset and regen benches waited 470 ns for a bias that had already started
+   In the offset bench the bias starts at its operating point: VBN at 10 ns was within 0.004 mV of
+   its value at 2 us at all four corners, and VCMI settled within 0.5 mV by 190 ns at ss_hot (scratch
+   copies of the CI offset deck with VBN, VCMI and VCML saved). Both benches now start at 270 ns. The
+   offset bench reads VBN at 10 ns and at 260 ns and gives no figure if it moved by more than 2 mV, so a
+   sample whose bias is still starting fails instead of reading an offset. tau_r reads as before,
+   52.3 to 74.7 ps (signoff sim regen at four corners, schematic, 2026-12-25).
+
+CI took 54 minutes against 45
+   The clean-clone .ci/run of 2026-12-25 took 3256 s on 8 cores. signoff starts the runs in the order
+   of the rows, so the 120 offset samples ran first and took about 11 minutes of all 8 cores, the
+   ff_cold convert and ripple decks (35 and 39 CPU minutes) started after them, and the two power-up
+   decks (18 CPU minutes each) started last and ended the run. Four changes cut the work.
+
+   - The decks that start awake hold their state for the operating point with a 1 S source on each
+     state node that lets go 1 ps later, in place of .ic. Held by .ic, the operating point of the
+     convert deck at ff_cold took 318 s of gmin stepping, about 0.19 s for each of 1668 iterations.
+     Held this way it took 31 s for the same iterations, and every node voltage agreed within 8 pV
+     (scratch copies of the CI deck run for 2 ns). The whole convert deck at ff_cold then took 1573 s
+     against 2121 s in CI (signoff sim convert --corner ff_cold, schematic, 2026-12-25, with other runs
+     sharing the machine). The operating point at ff_cold still needs gmin stepping with or without
+     held nodes, and neither a larger itl1, source stepping, a shunt to ground, a larger gmin nor the
+     sparse solver avoided it.
+   - The offset bench searches in two passes: 3 mV steps over +/-15 mV, then 0.75 mV steps across
+     9 mV around the first estimate, and a third pass of 0.75 mV steps over the whole range if the
+     second misses the flip. A sample at tt took 27 s against 41 s. The figures moved, because the
+     comparator's memory makes its threshold depend on the inputs before it: mean plus 3 sigma
+     4.40 mV at tt (3.91 before), 7.08 mV at ss_hot (6.70), 5.34 mV at ff_cold (5.69) and 4.66 mV at
+     ss_cold (4.54), every sample read in the second pass (signoff sim offset at four corners,
+     schematic, 2026-12-25). Of the 30 samples at each corner, 20 (tt), 23 (ss_hot), 22 (ff_cold)
+     and 26 (ss_cold) read the same as before, and the others moved by one step of 0.75 mV, or two
+     at one sample each at tt and ff_cold.
+   - The regen bench strobes from 320 ns (above).
+   - The power-up decks step to 1.48 V instead of 1.45 V before the slow part of the ramp and stop at
+     2.0 us instead of 2.4 us, which keeps the slope and about 25 judged codes after VALID.
