@@ -65,9 +65,9 @@ vtap taps 0 0.8
 xrtap taps tap 0 sky130_fd_pr__res_high_po w=1 l=3.1
 xctap tap 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1
 * step VFB a cycle with 1 ns ramps in P2, from vstart below the tap
-* The bias starts at its operating point, and VCMI settles within about 190 ns at ss_hot, so
-* the staircase starts at 270 ns.
-.param vstart=-15m vstep=3m tfirst=270n
+* The bias starts at its operating point and VCMI is within about 0.6 mV of its final value
+* by 150 ns at ss_hot, so the staircase starts at 150 ns.
+.param vstart=-15m vstep=3m tfirst=150n
 bfbs fbs 0 v = 0.8 + vstart + vstep * (floor(max(time - tfirst, 0) / 40n) + min(1, max(time - tfirst, 0) / 1n - 40 * floor(max(time - tfirst, 0) / 40n)))
 xrfb fbs vfb 0 sky130_fd_pr__res_high_po w=1 l=3.1
 
@@ -94,13 +94,13 @@ while done = 0
   alterparam vstart = $&vstart_v
   alterparam vstep = $&vstep_v
   reset
-  let tstop = 320n + 40n * nstep
+  let tstop = 200n + 40n * nstep
   tran 0.5n $&tstop
 
   * check that the bias sat at its operating point from time zero
   if pass = 0
     meas tran vbn_zero find v(vbn) at=10n
-    meas tran vbn_first find v(vbn) at=260n
+    meas tran vbn_first find v(vbn) at=140n
     let vbn_move = abs(vbn_first - vbn_zero) * 1000
     echo "offset: VBN moved $&vbn_move mV before the first step"
     if vbn_move > 2
@@ -109,13 +109,13 @@ while done = 0
     end
   end
 
-  * read D after the decision on each step; step k is sampled at 260 ns + 40 ns k
+  * read D after the decision on each step; step k is sampled at 140 ns + 40 ns k
   let half = v(vdd)[1] / 2
   let decision = 0 * vector(nstep)
   let missing = 0
   let k = 0
   while k < nstep
-    let tread = 310n + 40n * k
+    let tread = 190n + 40n * k
     let dk = -1
     meas tran dk find v(d) at=$&tread
     if dk < -0.5

@@ -346,7 +346,7 @@ Wrong codes at typical, second round
         - 2
         - 4
         - 0.83 mV, ss_cold
-      * - the same with the tail at 10.5 uA (drawn, CI signoff run)
+      * - the same with the tail at 10.5 uA (CI signoff run at 6813eef; the input switches and pair were cut later, below)
         - 2
         - 4
         - 0.90 mV, ss_cold
@@ -367,7 +367,7 @@ Memory over mismatch at typical
    make memory-mismatch runs the memory bench over 30 fixed-seed mismatch samples at tt (schematic,
    2026-12-25). The memory reads 0.08 to 0.32 mV, and 2 of the 30 samples exceed 0.25 mV, both after
    the -155 mV input. The thresholds of the same samples spread with a sigma of 1.18 mV, which is the
-   comparator's offset before the offset issue.
+   comparator's offset, which is still open.
 
 Active power of 1.56 mW with the new comparator
    The power bench at tt read 1.559 mW against 1.5 mW (CI signoff run of the design with a 12 uA tail,
@@ -456,7 +456,10 @@ Taps bent by the charge that the comparators draw
    The drawn variant clears tt and draws less power (1.429 mW against 1.455 mW, signoff sim power),
    with a preamplifier gain of 4.61 to 5.88 (signoff sim comparator_op), tau_r of 52.2 to 73.5 ps
    (signoff sim regen) and an offset of 4.46 mV at tt (mean plus 3 sigma, 30 samples), against 4.40 mV
-   before. Its 1 um gates are 26.6 kohm at 0.88 V at ss_cold (switch bench), so the sampling network
+   before. The offset rose at the other corners, to 9.69 mV at ss_hot against 7.08 mV, where one
+   sample reads -10.1 mV, 5.86 mV at ss_cold against 4.66 mV and 5.71 mV at ff_cold against 5.34 mV
+   (clean-clone CI run at 787369a, 2026-12-25). The offset row was already open and is the next
+   step's work, so the drawn variant was kept with this cost written down. Its 1 um gates are 26.6 kohm at 0.88 V at ss_cold (switch bench), so the sampling network
    is slower at the slow corners: the VFB pin is up to 3.7 mV from its source at the sampling instant
    at ss_cold, against 2.8 mV before, and the wrong codes there follow that lag (F6). The shared node
    cut the dependence of tap 16 on VFB to +/-1.4 mV (jump probe copy), but the replica's switch charge
@@ -589,10 +592,12 @@ The tap probes started with the clock generator disabled
 The offset and regen benches waited 470 ns for a bias that had already started
    In the offset bench the bias starts at its operating point: VBN at 10 ns was within 0.004 mV of
    its value at 2 us at all four corners, and VCMI settled within 0.5 mV by 190 ns at ss_hot (scratch
-   copies of the CI offset deck with VBN, VCMI and VCML saved). Both benches now start at 270 ns. The
-   offset bench reads VBN at 10 ns and at 260 ns and gives no figure if it moved by more than 2 mV, so a
-   sample whose bias is still starting fails instead of reading an offset. tau_r reads as before,
-   52.3 to 74.7 ps (signoff sim regen at four corners, schematic, 2026-12-25).
+   copies of the CI offset deck with VBN, VCMI and VCML saved). The regen bench now starts at 270 ns,
+   and the offset bench at 150 ns, where VCMI is within about 0.6 mV of its final value at ss_hot and
+   moves both inputs alike. The offset bench reads VBN at 10 ns and at 140 ns and gives no figure if it
+   moved by more than 2 mV, so a sample whose bias is still starting fails instead of reading an
+   offset. tau_r reads as before, 52.3 to 74.7 ps (signoff sim regen at four corners, schematic,
+   2026-12-25).
 
 CI took 54 minutes against 45
    The clean-clone .ci/run of 2026-12-25 took 3256 s on 8 cores. signoff starts the runs in the order
@@ -615,9 +620,19 @@ CI took 54 minutes against 45
      comparator's memory makes its threshold depend on the inputs before it: mean plus 3 sigma
      4.40 mV at tt (3.91 before), 7.08 mV at ss_hot (6.70), 5.34 mV at ff_cold (5.69) and 4.66 mV at
      ss_cold (4.54), every sample read in the second pass (signoff sim offset at four corners,
-     schematic, 2026-12-25). Of the 30 samples at each corner, 20 (tt), 23 (ss_hot), 22 (ff_cold)
+     schematic, 2026-12-25, the comparator with 2 um input switches and the 4 um pair, staircase from
+     270 ns). Of the 30 samples at each corner, 20 (tt), 23 (ss_hot), 22 (ff_cold)
      and 26 (ss_cold) read the same as before, and the others moved by one step of 0.75 mV, or two
      at one sample each at tt and ff_cold.
    - The regen bench strobes from 320 ns (above).
    - The power-up decks step to 1.48 V instead of 1.45 V before the slow part of the ramp and stop at
-     2.0 us instead of 2.4 us, which keeps the slope and about 25 judged codes after VALID.
+     2.0 us instead of 2.4 us, which keeps the slope, VALID at 1.564 V (1.562 V before) and 25 judged
+     codes after VALID.
+
+   With these changes the clean-clone .ci/run at 787369a took 2765 s (2026-12-25). The offset samples
+   ended at 470 s against 691 s, the ff_cold convert and ripple decks took 1818 s and 1909 s of
+   analysis, and the power-up decks, which start last, ended the run at 2751 s. A trial that stepped
+   the power-up ramp to 1.51 V and stopped at 1.72 us would have saved about 4 minutes, but VALID then
+   rose at 1.577 V and the codes judged between 1.564 and 1.577 V, the hardest ones, were lost, so it
+   was not kept (signoff sim powerup_zero and powerup_full, 2026-12-26). The offset bench was then
+   started at 150 ns, which saves about a fifth of each sample.

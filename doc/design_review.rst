@@ -24,7 +24,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - serious
      - MIM on every tap, sized against the ladder's wake-up settling; VCMI referred to VSS; a code-centre
        budget of 0.1 LSB each for static, settling, systematic, ripple and memory errors.
-     - Taps carry 0.25 pF MIM each and VCMI and VCML are referred to VSS. The ripple row runs in CI at every corner and is open: 23 wrong codes at tt, 19 to 45 over the corners (CI signoff run of 2026-12-25, the drawn comparator). The ripple phase sweep (make ripple-sweep, tt) put the ripple deck's edges at the worst phase, 20 ns. make thresholds (tt, no mismatch, 2026-12-25) read -1.10 mV at tap 1, -1.77 mV at tap 8 and -0.18 mV at tap 24, and the decisions at taps 16 and 31 toggle, so no threshold is read there (design notes).
+     - Taps carry 0.25 pF MIM each and VCMI and VCML are referred to VSS. The ripple row runs in CI at every corner and is open: 18 wrong codes at tt, 15 to 34 over the corners (clean-clone CI run at 787369a, 2026-12-25). The ripple phase sweep (make ripple-sweep, tt) put the ripple deck's edges at the worst phase, 20 ns. make thresholds (tt, no mismatch, 2026-12-25) read -1.10 mV at tap 1, -1.77 mV at tap 8 and -0.18 mV at tap 24, and the decisions at taps 16 and 31 toggle, so no threshold is read there (design notes).
    * - O2
      - Standard-threshold diode loads at ss_hot and ss_cold with VCMI at 0.95 V leave the input pair with
        no VDS, so its gain collapses and the latch offset is not divided.
@@ -43,7 +43,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
        0.2 to 0.5 ns.
      - serious
      - Cross-coupled pair in nfet_01v8_lvt and pfet_01v8_lvt.
-     - Met. The regen bench runs at every corner from 470 ns: tau_r 52.3 to 74.7 ps, worst at ss_cold (CI signoff run of 2026-12-25).
+     - Met. The regen bench runs at every corner from 270 ns: tau_r 52.2 to 73.5 ps, worst at ss_cold (clean-clone CI run at 787369a, 2026-12-25).
    * - O5
      - A standard nfet PD switch at the VRN end is at threshold at ss_cold and adds several kohm that the
        end segment cannot absorb.
@@ -61,7 +61,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
        count and raise VALID over codes from an unbiased array.
      - serious
      - BIASOK joins PD in the logic's asynchronous reset, and stays low until the supply can convert.
-     - BIASOK joins PD in the logic's reset. The powerup_zero and powerup_full benches ramp VDD slowly with PD low, starting the sequencer at zero and at its terminal count; both clear and raise VALID at 1.562 V at ss_cold, and 2 and 1 codes after VALID are wrong (CI signoff run of 2026-12-25, the drawn comparator). Open.
+     - BIASOK joins PD in the logic's reset. The powerup_zero and powerup_full benches ramp VDD slowly with PD low, starting the sequencer at zero and at its terminal count; both clear and raise VALID at 1.564 V at ss_cold, and 7 and 8 codes after VALID are wrong (clean-clone CI run at 787369a, 2026-12-25). Open.
    * - L3
      - In power-down every SR latch sits with both inputs high from a symmetric operating point and draws
        1 to 3 mA.
@@ -74,7 +74,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
        not wait.
      - moderate
      - The startup bench carries the array's loads; the sequencer counts from BIASOK.
-     - The startup bench carries the array's loads on VBN, VCMI and VCML (t_start at most 305.3 ns, ss_cold). The wakeup and convert benches judge every code after VALID; the project row wakeup_codes is open with 0 to 19 wrong codes over the corners, 19 of 19 at ff_cold (CI signoff run of 2026-12-25).
+     - The startup bench carries the array's loads on VBN, VCMI and VCML (t_start at most 305.3 ns, ss_cold). The wakeup and convert benches judge every code after VALID; the project row wakeup_codes is open with 0 to 19 wrong codes over the corners, 19 of 19 at ff_cold (clean-clone CI run at 787369a, 2026-12-25).
    * - L5
      - A plain inverter on CLK draws about 0.64 uA in power-down at ff, 1.98 V and 85 C.
      - moderate
@@ -93,7 +93,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - serious
      - Latch line written as sigma / (A x input divider x COS divider); preamplifier memory has its own
        code-centre line, met by an equalizing switch at the start of P1E.
-     - The convert bench steps the 32 code centres in a converging zig-zag with jumps up to 155 mV. The preamplifier output is now equalized at the start of P1E (F2), and the memory bench reads 0.20 to 0.90 mV over the corners; the wrong codes left at tt follow the largest jumps (CI signoff run of 2026-12-25; design notes).
+     - The convert bench steps the 32 code centres in a converging zig-zag with jumps up to 155 mV. The preamplifier output is now equalized at the start of P1E (F2), and the memory bench reads 0.22 to 0.86 mV over the corners. The function row reads no wrong code at tt and 5 to 22 at the other corners (clean-clone CI run at 787369a, 2026-12-25; design notes).
    * - B3
      - At about 5 CPU minutes per simulated microsecond, the benches fill about 30 minutes of CI on 8
        cores before any fault is planted.
@@ -104,19 +104,19 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - With 30 seeds, a true 3 sigma of 2.5 mV fails the 3.0 mV row at one corner 6 % of the time.
      - moderate
      - The comparator is designed for 3 sigma of 2.4 mV or less.
-     - Open: mean plus 3 sigma of 3.91 mV at tt and 6.70 mV at ss_hot over 30 samples, every sample read inside the sweep (CI signoff run of 2026-12-25).
+     - Open: mean plus 3 sigma of 4.16 mV at tt and 9.51 mV at ss_hot over 30 samples, every sample read (signoff sim offset at four corners, 2026-12-26).
    * - R1
      - With a 1 ms supply ramp at ss and -40 C, BIASOK rose near 1.4 V and VALID followed 0.4 us later,
        so some 3000 codes were marked valid below 1.62 V.
      - serious
      - A supply detector gates BIASOK, with a trip that rises at cold and slow corners.
-     - A supply detector gates BIASOK (trip 1.45 to 1.56 V over 30 mismatch samples at ss_cold, startup bench). Conversion down to the trip is not yet right at ss_cold (2 and 1 wrong codes): see L2. Open.
+     - A supply detector gates BIASOK (trip 1.45 to 1.56 V over 30 mismatch samples at ss_cold, startup bench). Conversion down to the trip is not yet right at ss_cold (7 and 8 wrong codes): see L2. Open.
    * - R2
      - Comparator charge bends the ladder. A long stay at a window end followed by a step to the middle
        leaves up to 0.6 LSB one period later, which a scrambled sequence never shows.
      - serious
      - The convert bench rests six periods at each window end and then steps to the middle.
-     - The convert bench rests six periods at each window end and steps to the middle; the ladder segments are 1.5 kohm and the input pair smaller. Open with the function rows (CI signoff run of 2026-12-25).
+     - The convert bench rests six periods at each window end and steps to the middle; the ladder segments are 1.5 kohm. The bend is measured: tap 16 reads -5.3 mV after a rest at the bottom of the window with 13.6 fF of tap charge per volt (F10). With 8.9 fF per volt the function row reads no wrong code at tt. Open with the function rows at the other corners (clean-clone CI run at 787369a, 2026-12-25).
    * - R3
      - No row holds the offset of the drawn comparator, so a layout coupling of 0.5 fF from P1E to one
        preamplifier input (about 9 mV) would pass every check.
@@ -135,17 +135,17 @@ come from schematic simulations. A case that is still open is also listed in ``s
        spread.
      - serious
      - The offset is found within one transient, with VFB stepped in fine steps around the tap.
-     - Already handled: the offset is found within one transient, VFB stepped in 0.75 mV steps around the tap, so each sample keeps its own mismatch.
+     - Handled. The offset bench searches in two transients (3 mV steps, then 0.75 mV steps around the first estimate) with alterparam and reset, and signoff keeps a run's mismatch across reset. Of each corner's 30 samples, 20 to 26 read the same as the earlier single-transient staircase and the others one step of 0.75 mV apart, which a new draw of mismatch would not give (signoff sim offset at four corners, schematic, 2026-12-25, design notes).
    * - F1
      - The preamplifier gain was 3.14 to 3.56 over the corners, below 4, so the latch offset was divided by about 2.3 with the COS divider.
      - serious
-     - A W = 4 um pair near weak inversion, pfet_01v8_lvt diode loads with a quarter-width cross-coupled pfet beside each, its gate referred to VDD through the diode.
-     - Met. Project row preamp_gain, at least 4, runs in CI at every corner: 5.47 at ss_cold to 6.92 at ff_cold (signoff sim comparator_op, schematic, 2026-12-25).
+     - A pair near weak inversion (W = 2 um since the tap charge was cut, F10), pfet_01v8_lvt diode loads with a quarter-width cross-coupled pfet beside each, its gate referred to VDD through the diode.
+     - Met. Project row preamp_gain, at least 4, runs in CI at every corner: 4.61 at ss_cold to 5.88 at ff_cold (clean-clone CI run at 787369a, schematic, 2026-12-25).
    * - F2
      - The comparator remembered 3 to 5 mV of the previous input, through the top-plate reset gates and an 11 ns preamplifier output pole.
      - serious
      - Output equalizer ME1 (4 um) on a local pulse at the start of P1E, a preamplifier output pole of about 2 ns, and 64 fF sampling capacitors so that VFB recovers sooner.
-     - Open at the slow corners. Project row comparator_memory, at most 0.25 mV, in CI at every corner: 0.10 mV at tt, 0.06 mV at ff_cold, 0.36 mV at ss_hot and 0.83 mV at ss_cold (signoff sim memory, 2026-12-25). Wider reset gates met the row (0.14 mV) but put most codes one too low (design notes). make memory-mismatch runs it over 30 fixed-seed samples at tt: 0.08 to 0.32 mV, 2 of 30 over 0.25 mV (schematic, 2026-12-25).
+     - Open. Project row comparator_memory, at most 0.25 mV, in CI at every corner: 0.27 mV at tt, 0.22 mV at ff_cold, 0.48 mV at ss_hot and 0.86 mV at ss_cold (clean-clone CI run at 787369a, schematic, 2026-12-25). Wider reset gates met the row (0.14 mV) but put most codes one too low (design notes). make memory-mismatch runs it over 30 fixed-seed samples at tt: 0.08 to 0.32 mV, 2 of 30 over 0.25 mV (schematic, 2026-12-25).
    * - F3
      - VCMI and VCML followed the supply and VCMI took the charge of every VFB jump, which reached the taps through the replica capacitors.
      - serious
@@ -155,17 +155,17 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - With VCMI and VCML ideal, a supply edge at the sampling instant still moved Vtap - VFB by 1.4 mV through the input switches' pfet wells and gates.
      - moderate
      - Wells of the input switches and the drivers of their phases on a filtered supply.
-     - Not built. It needs a filtered supply pin for the array and clock generator, which this issue did not add; the ripple row stays open with it.
+     - Not built. It needs a filtered supply pin for the array and clock generator, which is not built yet; the ripple row stays open with it.
    * - F5
      - The offset and regen benches measured from 100 to 110 ns while the bias takes up to 317 ns to start at ss_hot.
      - moderate
      - Measure only after the bias has settled at the slowest corner.
-     - Fixed. Both benches measure from 470 ns (offset and regen rows in CI).
+     - Fixed. In these benches the bias starts at its operating point: VBN at 10 ns is within 0.004 mV of its final value at every corner, and VCMI settles within 190 ns at ss_hot. Both benches measure from 270 ns, and the offset bench gives no figure if VBN moved by more than 2 mV before its first step (offset and regen rows in CI).
    * - F6
      - The VFB pin was 2.4 to 2.8 mV short of its source at the sampling instant after a 150 mV jump, uncounted.
      - moderate
      - CS as small as noise allows, and the pin-to-source difference printed.
-     - The convert bench prints the pin-to-source difference at every sampling instant; CS is now 64 fF. The largest difference is 0.91 mV at tt, 2.83 mV at ss_hot and 2.87 mV at ss_cold (CI signoff run, 2026-12-25). The datasheet statement of the drive requirement is the datasheet issue's.
+     - The convert bench prints the pin-to-source difference at every sampling instant; CS is now 64 fF. The largest difference was 0.91 mV at tt, 2.83 mV at ss_hot and 2.87 mV at ss_cold with 2 um input switches (CI signoff run at 6813eef), and with the 1 um switches drawn for F10 it is 0.89 mV at tt and 3.7 mV at ss_cold (signoff sim convert, 2026-12-25), where the wrong codes of the function row follow it. The datasheet, with its statement of the drive requirement, is not written yet (pending).
    * - F7
      - The schematics had no wires, and the comparator was typed from a Python table.
      - moderate
@@ -175,7 +175,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - Active power was 1.462 mW against 1.5 mW, and the bias drew 108 uA.
      - moderate
      - Power budget by block, measured.
-     - The power bench prints each block's supply current and the README gives the split. Met at 1.455 mW at tt: clock generator 180.5 uA, bias 108.3 uA, array 513.6 uA, logic 6.1 uA (CI signoff run, 2026-12-25). The tail was cut from 12 to 10.5 uA for it, and the plan's 1.35 mW is not reached.
+     - The power bench prints each block's supply current and the README gives the split. Met at 1.429 mW at tt (clean-clone CI run at 787369a, 2026-12-25). The tail was cut from 12 to 10.5 uA for it, and the plan's 1.35 mW is not reached.
    * - F9
      - CI took about an hour on 8 cores.
      - serious
@@ -185,17 +185,17 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - The taps carried a static error that followed VFB, up to -2.5 mV after a stay at a window end.
      - serious
      - Static tap error within 0.1 LSB: the top plate's share of the tap charge and the ladder's source resistance budgeted together.
-     - Open. The jump probe reads the middle tap 4 to 6 mV from its static value after a 155 mV jump at every corner, worse with an ideal VCMI, and the tap charge is the likely cause (design notes).
+     - Open, cause measured. Each comparator drew 13.6 fF times Vtap - VFB from its tap every cycle, and tap 16 read -5.3 mV after a rest at the bottom of the window and +3.6 mV after one at the top (jump probe copy with the tap current metered, tt). 1 um input switches and a 2 um preamplifier pair cut the charge to 8.9 fF per volt, which cleared function_typical at tt, and a shared 0.8 V node for the tap-side switches (ideal, a diagnosis) cut the VFB dependence to +/-1.4 mV but lifted the taps by 3 to 5 mV through the replica's switch charge. The fix that remains is a driven 0.8 V node with dummies on the replica's bottom plate (design notes, taps bent by the charge that the comparators draw).
    * - G1
      - With COS cut to a third, the latch line grew by the square root of 3.
      - serious
      - Gain, COS, the latch pair and the tail chosen together in one table.
-     - The table is in the design notes (gain, COS, latch pair and tail). The offset row stays open (issue on offset over mismatch).
+     - The table is in the design notes (gain, COS, latch pair and tail). The offset row stays open (signoff/pending).
    * - G2
      - A gain of 4.4 with a 2.5 ns output pole needed gm/I at the weak-inversion ceiling.
      - serious
      - Equalize the output at the start of P1E, so the pole only settles the stored offset.
-     - Built: equalizer pulse at the start of P1E, output pole about 2 ns at a gain of 5.5 to 6.9. Memory row as F2.
+     - Built: equalizer pulse at the start of P1E, output pole about 2 to 3 ns at a gain of 4.6 to 5.9. Memory row as F2.
    * - G3
      - A VCMI that is back before the sampling instant still leaves the taps short by the jump's charge times the driver's impedance.
      - serious
@@ -205,7 +205,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - nfet-only input switches do not conduct at ss_cold.
      - serious
      - Input switches stay low-threshold transmission gates.
-     - Met. make switches: VFB and tap gates 2.52 kohm at 0.72 V and 12.66 kohm at 0.88 V at ss_cold, 1.62 V (switch bench, schematic, 2026-12-25).
+     - Met. The VFB and tap gates, now 1 um for F10, are 6.61 kohm at 0.72 V and 26.6 kohm at 0.88 V at ss_cold, 1.62 V (signoff sim switch, schematic, 2026-12-25).
    * - G5
      - A feedback driver on VCMI would need its stability shown in both load states.
      - moderate
@@ -215,7 +215,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - VCML at about VDD/2 starved the latch pair at ss_cold.
      - moderate
      - VCML set for the latch pair's overdrive at ss_cold, referred to VSS.
-     - VCML is 1.19 V at ss_cold (comparator_op), and tau_r is met there at 74.9 ps (regen bench, schematic).
+     - VCML is 1.19 V at ss_cold (comparator_op), and tau_r is met there at 73.5 ps (clean-clone CI run at 787369a, schematic).
    * - G7
      - A current source beside the diode with its gate on VSS would change the gain with ripple.
      - moderate
@@ -235,9 +235,9 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - A smaller COS raises the noise.
      - moderate
      - Noise estimated with the real COS and latch before CS is cut.
-     - Hand estimate of about 0.35 mV rms with 64 fF CS and COS (design notes). The .noise estimate is the model issue's.
+     - Hand estimate of about 0.35 mV rms with 64 fF CS and COS (design notes). The .noise estimate comes with the model, which is not built yet.
    * - G11
      - A deck started awake may judge codes that had no sampling instant.
      - moderate
      - Initial conditions of a finished wake-up, codes before time zero dropped, bias current printed at time zero.
-     - Done in the awake decks and their judge (tests/test_codes_post.py).
+     - Done in the awake decks and their judge (tests/test_codes_post.py). The awake state is held for the operating point by 1 S sources that let go 1 ps later, which gives the same operating point as .ic in a tenth of the time at ff_cold (design notes).

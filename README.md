@@ -19,42 +19,43 @@ supply steps arrive as common mode, and auto-zeroes its preamplifier by output o
 
 ## Results
 
-hemwin converts at every corner with every block drawn as transistors, but a few codes after large
-steps are still wrong and the comparator's offset and memory are open, so sign-off ends in SIGNOFF OPEN
-with those rows listed in `signoff/pending`. Every figure below comes from the schematic (no layout is
-drawn yet), from `signoff run signoff/hemwin.toml` in `.ci/run` on a clean clone at commit 6813eef
-(2026-12-25); the worst corner is named.
+hemwin converts at every corner with every block drawn as transistors. At typical every code of the
+function bench is right, but codes after large steps are still wrong at the other corners and under
+supply ripple, and the comparator's offset and memory are open, so sign-off ends in SIGNOFF OPEN with
+those rows listed in `signoff/pending`. Every figure below comes from the schematic (no layout is
+drawn yet), from `signoff run signoff/hemwin.toml` in `.ci/run` on a clean clone at commit CIREF
+(CIDATE); the worst corner is named.
 
 | row | limit | figure | corner | netlist | status |
 |---|---|---|---|---|---|
-| offset, 3 sigma over 30 samples | at most 3.0 mV | 6.70 mV at ss_hot (3.91 at tt, 4.54 at ss_cold, 5.69 at ff_cold, mean included) | every corner | schematic | open |
-| tau_r | at most 150 ps | 74.7 ps | ss_cold | schematic | met |
-| function_typical, wrong codes | 0 | 2 | tt | schematic | open |
-| function, wrong codes | 0 | 28 | ff_cold (2 to 28) | schematic | open |
+| offset, 3 sigma over 30 samples | at most 3.0 mV | 9.51 mV at ss_hot (4.16 at tt, 5.56 at ss_cold, 5.89 at ff_cold, mean included) | every corner | schematic | open |
+| tau_r | at most 150 ps | 73.5 ps | ss_cold | schematic | met |
+| function_typical, wrong codes | 0 | 0 | tt | schematic | met |
+| function, wrong codes | 0 | 22 | ff_cold (0 to 22) | schematic | open |
 | function_conversions | at least 32 | 47 | every corner | schematic | met |
-| ripple, wrong codes | 0 | 45 | ff_cold (19 to 45) | schematic | open |
+| ripple, wrong codes | 0 | 34 | ff_cold (15 to 34) | schematic | open |
 | ripple_conversions | at least 50 | 51 | every corner | schematic | met |
 | wakeup | at most 1000 ns | 711.6 ns | ss_cold | schematic | met |
 | bias_startup | at most 1000 ns | 305.3 ns | ss_cold | schematic | met |
-| pd_current, 85 C | at most 2 uA | 0.764 uA | ss, 1.98 V | schematic | met (stretch 0.5 uA missed) |
-| power | at most 1.5 mW | 1.455 mW | tt | schematic | met |
+| pd_current, 85 C | at most 2 uA | 0.715 uA | ss, 1.62 V | schematic | met (stretch 0.5 uA missed) |
+| power | at most 1.5 mW | 1.429 mW | tt | schematic | met |
 | model_agreement, logic rows | | not built | | | open |
-| preamp_gain (project row, review F1) | at least 4 | 5.32 | ss_cold (5.32 to 6.77) | schematic | met |
-| comparator_memory (project row, review F2) | at most 0.25 mV | 0.90 mV | ss_cold (0.20 to 0.90 mV) | schematic | open |
+| preamp_gain (project row, review F1) | at least 4 | 4.61 | ss_cold (4.61 to 5.88) | schematic | met |
+| comparator_memory (project row, review F2) | at most 0.25 mV | 0.86 mV | ss_cold (0.22 to 0.86 mV) | schematic | open |
 | wakeup_codes (project row, review L4) | 0 | 19 | ff_cold (0 to 19) | schematic | open |
-| powerup_from_zero, powerup_from_full (project rows, review L2 and R1) | 0 | 2 and 1, VALID at 1.562 V | ss_cold | schematic | open |
-| powerup_conversions (project row) | at least 15 | 27 | ss_cold | schematic | met |
+| powerup_from_zero, powerup_from_full (project rows, review L2 and R1) | 0 | 7 and 8, VALID at 1.564 V | ss_cold | schematic | open |
+| powerup_conversions (project row) | at least 15 | 25 | ss_cold | schematic | met |
 
 The power bench splits the active supply current at tt by block:
 
 | block | current |
 |---|---|
-| clock generator | 180.5 uA |
+| clock generator | 171.3 uA |
 | bias | 108.3 uA |
-| comparator array | 513.6 uA |
+| comparator array | 508.0 uA |
 | logic | 6.1 uA |
-| VRP and VRN | 3.5 uA each |
-| VDD in all | 808.6 uA, 1.455 mW |
+| VRP and VRN | 3.5 and 3.4 uA |
+| VDD in all | 793.7 uA, 1.429 mW |
 
 ## Use
 
