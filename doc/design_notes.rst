@@ -440,10 +440,10 @@ Taps bent by the charge that the comparators draw
         - 4
         - 2
         - 32
-      * - 1 um input switches and 2 um pair (drawn)
+      * - 1 um input switches and 2 um pair (drawn, clean-clone CI run at 787369a)
         - 8.9 fF
         - 0
-        - 5
+        - 6
         - 5
         - 22
       * - S2 and R2 on a shared ideal 0.8 V node in place of the tap (a diagnosis)
@@ -459,9 +459,11 @@ Taps bent by the charge that the comparators draw
    before. The offset rose at the other corners, to 9.69 mV at ss_hot against 7.08 mV, where one
    sample reads -10.1 mV, 5.86 mV at ss_cold against 4.66 mV and 5.71 mV at ff_cold against 5.34 mV
    (clean-clone CI run at 787369a, 2026-12-25). The offset row was already open and is the next
-   step's work, so the drawn variant was kept with this cost written down. Its 1 um gates are 26.6 kohm at 0.88 V at ss_cold (switch bench), so the sampling network
-   is slower at the slow corners: the VFB pin is up to 3.7 mV from its source at the sampling instant
-   at ss_cold, against 2.8 mV before, and the wrong codes there follow that lag (F6). The shared node
+   step's work, so the drawn variant was kept with this cost written down. Its 1 um gates are
+   26.6 kohm at 0.88 V at ss_cold (switch bench), so the sampling network is slower at the slow
+   corners: the VFB pin is up to 3.7 mV from its source at the sampling instant at ss_cold, against
+   2.9 mV before, and every wrong code at ss_hot and ss_cold comes with the pin 1.7 to 2.7 mV from its
+   source (F6). The shared node
    cut the dependence of tap 16 on VFB to +/-1.4 mV (jump probe copy), but the replica's switch charge
    no longer returned to the tap and lifted the taps by 3 to 5 mV, so nearly every code read one too
    high; behind 3 kohm and 12.8 pF it gave 22 wrong codes. Removing the bend therefore needs the
@@ -635,4 +637,9 @@ CI took 54 minutes against 45
    the power-up ramp to 1.51 V and stopped at 1.72 us would have saved about 4 minutes, but VALID then
    rose at 1.577 V and the codes judged between 1.564 and 1.577 V, the hardest ones, were lost, so it
    was not kept (signoff sim powerup_zero and powerup_full, 2026-12-26). The offset bench was then
-   started at 150 ns, which saves about a fifth of each sample.
+   started at 150 ns, which saves about a fifth of each sample, and the clean-clone .ci/run at ba363eb
+   took 2953 s (2026-12-26). Its offset samples ended at 396 s, but every deck took about 12 % longer
+   than in the run before (15580 s of analysis against 13864 s for the same decks), and the power-up
+   decks started at 1981 s and ended the run at 2939 s. CI is therefore still over its 45 minutes.
+   What remains is the order: the power-up rows are the project's own and run after the
+   specification's rows, so their 15 CPU minutes each always come last.

@@ -99,7 +99,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
        cores before any fault is planted.
      - serious
      - Circuit faults aimed at the comparator's short rows; CPU time of every deck logged in CI.
-     - Whole-circuit decks take 2 to 39 CPU minutes each, the ff_cold ones the longest (ripple at ff_cold 38.6 minutes, convert 35.4); the CPU time of every deck is logged by CI. CI does not fit in 30 minutes on 8 cores: the clean-clone .ci/run took 3256 s of wall time (2026-12-25). No circuit fault is planted yet (pending).
+     - Whole-circuit decks take 2 to 37 CPU minutes each, the ff_cold ones the longest; the CPU time of every deck is logged by CI. CI does not fit in 30 minutes on 8 cores: the clean-clone .ci/run took 2953 s of wall time at ba363eb (2026-12-26), the ff_cold ripple deck 36.5 CPU minutes and convert 34.1. No circuit fault is planted yet (pending).
    * - B4
      - With 30 seeds, a true 3 sigma of 2.5 mV fails the 3.0 mV row at one corner 6 % of the time.
      - moderate
@@ -165,7 +165,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - The VFB pin was 2.4 to 2.8 mV short of its source at the sampling instant after a 150 mV jump, uncounted.
      - moderate
      - CS as small as noise allows, and the pin-to-source difference printed.
-     - The convert bench prints the pin-to-source difference at every sampling instant; CS is now 64 fF. The largest difference was 0.91 mV at tt, 2.83 mV at ss_hot and 2.87 mV at ss_cold with 2 um input switches (CI signoff run at 6813eef), and with the 1 um switches drawn for F10 it is 0.89 mV at tt and 3.7 mV at ss_cold (signoff sim convert, 2026-12-25), where the wrong codes of the function row follow it. The datasheet, with its statement of the drive requirement, is not written yet (pending).
+     - The convert bench prints the pin-to-source difference at every sampling instant; CS is now 64 fF. The largest difference was 0.91 mV at tt, 2.83 mV at ss_hot and 2.87 mV at ss_cold with 2 um input switches (CI signoff run at 6813eef), and with the 1 um switches drawn for F10 it is 0.89 mV at tt, 2.95 mV at ss_hot and 3.68 mV at ss_cold (clean-clone CI run at 787369a, 2026-12-25). Every wrong code of the function row at ss_hot and ss_cold comes with the pin 1.7 to 2.7 mV from its source. The datasheet, with its statement of the drive requirement, is not written yet (pending).
    * - F7
      - The schematics had no wires, and the comparator was typed from a Python table.
      - moderate
@@ -180,7 +180,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - CI took about an hour on 8 cores.
      - serious
      - Whole-circuit decks that do not concern wake-up start awake and step only the conversions their rows need.
-     - Done. convert, ripple and power start awake; CI prints its wall time and each deck's CPU time. Open on time: the clean-clone .ci/run took 3256 s of wall time on 8 cores (2026-12-25), over the 45 minutes, with the ff_cold convert and ripple decks at 35 and 39 CPU minutes and the power-up decks starting last.
+     - convert, ripple and power start awake; CI prints its wall time and each deck's CPU time. Open on time: the clean-clone .ci/run took 3256 s of wall time on 8 cores before this round, 2765 s at 787369a and 2953 s at ba363eb (2026-12-25 and 26) after the awake state was held without .ic and the offset, regen and power-up decks were shortened. The last two runs did nearly the same work and their decks' analysis times differ by 12 %. The power-up decks start last, at about 1950 s, and end the run, over the 45 minutes (design notes).
    * - F10
      - The taps carried a static error that followed VFB, up to -2.5 mV after a stay at a window end.
      - serious

@@ -23,8 +23,9 @@ hemwin converts at every corner with every block drawn as transistors. At typica
 function bench is right, but codes after large steps are still wrong at the other corners and under
 supply ripple, and the comparator's offset and memory are open, so sign-off ends in SIGNOFF OPEN with
 those rows listed in `signoff/pending`. Every figure below comes from the schematic (no layout is
-drawn yet), from `signoff run signoff/hemwin.toml` in `.ci/run` on a clean clone at commit CIREF
-(CIDATE); the worst corner is named.
+drawn yet), from `signoff run signoff/hemwin.toml` in `.ci/run` on a clean clone at commit ba363eb
+(2026-12-26); the worst corner is named. That run took 2953 s of wall time on 8 cores, over the
+45 minutes that CI aims at (design notes, CI took 54 minutes against 45).
 
 | row | limit | figure | corner | netlist | status |
 |---|---|---|---|---|---|
