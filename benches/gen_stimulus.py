@@ -5,6 +5,9 @@ import argparse
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+from logic_state import holder  # noqa: E402
+
 VREF = 0.8
 LSB = 0.005
 PERIOD_NS = 40.0
@@ -62,11 +65,6 @@ def powerup_codes():
     # Codes across the whole window, each a jump from the last, for the whole supply ramp.
     pattern = [0, 7, -8, 3, -4, 12, -13, 1, -2, 5, -6, 15, -16]
     return (pattern * 5)[:60]
-
-
-def holder(name, node, value):
-    """A source that holds node at value for the operating point and lets go 1 ps later."""
-    return f"{name} {node} 0 I = time < 1p ? (v({node}) - {value}) : 0"
 
 
 def write_awake_state(path, code):
