@@ -44,8 +44,9 @@ def convert_codes():
 
 
 def ripple_codes():
+    # The awake code, then the five middle codes in turn: 50 conversions, the row's minimum.
     middle = [0, 2, -1, 1, -2]
-    return [AWAKE_CODE] + middle * 10
+    return [AWAKE_CODE] + (middle * 10)[:49]
 
 
 def power_codes():

@@ -64,11 +64,43 @@ cvcmlload vcml 0 9p
 vtap taps 0 0.8
 xrtap taps tap 0 sky130_fd_pr__res_high_po w=1 l=3.1
 xctap tap 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mf=1
-* step VFB a cycle with 1 ns ramps in P2, from vstart below the tap
+* VFB follows one of two stimuli, each with 1 ns ramps and a level a cycle:
+* - sar = 1: a binary search of 8, 4, 2 and 1 mV steps from the tap, each step set by the
+*   decision before it (copied without load and held on a capacitor through an ideal
+*   switch) and applied in P1, 8 ns before the sampling instant; then a staircase of
+*   0.75 mV steps in P2 from 3 mV below the estimate that the search leaves, from 310 ns;
+* - sar = 0: a staircase in P2 from vstart in steps of vstep, from tfirst.
+* The comparator samples at each CLK fall and decides at the next CLK rise, so a level
+* applied at 150 ns + 40 ns i in P2 is sampled at 180 ns + 40 ns i and its decision is in D
+* from about 203 ns + 40 ns i; D is read at 230 ns + 40 ns i. The search's staircase starts
+* at i = 4.
 * The bias starts at its operating point and VCMI is within about 0.6 mV of its final value
-* by 150 ns at ss_hot, so the staircase starts at 150 ns.
-.param vstart=-15m vstep=3m tfirst=150n
-bfbs fbs 0 v = 0.8 + vstart + vstep * (floor(max(time - tfirst, 0) / 40n) + min(1, max(time - tfirst, 0) / 1n - 40 * floor(max(time - tfirst, 0) / 40n)))
+* by 150 ns at ss_hot, so the first staircase level is applied at 150 ns.
+.param sar=1 vstart=-15m vstep=3m tfirst=150n
+.param sar_fine_mv=0.75 sar_fine_below_mv=3
+bdcopy dcopy 0 v = v(d)
+.model sarhold sw vt=0.5 vh=0 ron=10 roff=1e15
+* decision held at 170.8 ns is that on the sample at 140 ns, at the search's first level
+vsar0 gsar0 0 pulse(0 1 170.8n 0.1n 0.1n 0.4n 1)
+vsar1 gsar1 0 pulse(0 1 210.8n 0.1n 0.1n 0.4n 1)
+vsar2 gsar2 0 pulse(0 1 250.8n 0.1n 0.1n 0.4n 1)
+vsar3 gsar3 0 pulse(0 1 290.8n 0.1n 0.1n 0.4n 1)
+ssar0 dcopy held0 gsar0 0 sarhold
+ssar1 dcopy held1 gsar1 0 sarhold
+ssar2 dcopy held2 gsar2 0 sarhold
+ssar3 dcopy held3 gsar3 0 sarhold
+chold0 held0 0 1p
+chold1 held1 0 1p
+chold2 held2 0 1p
+chold3 held3 0 1p
+* a decision high means VFB above the threshold, so the next level is lower
+.func above(x) {x > vdd / 2 ? 1 : 0}
+.func ramp1n(t0) {min(1, max(0, (time - t0) / 1n))}
+.func stair(t0) {floor(max(time - t0, 0) / 40n) + min(1, max(time - t0, 0) / 1n - 40 * floor(max(time - t0, 0) / 40n))}
+bfbs fbs 0 v = 0.8 + (1 - sar) * (vstart + vstep * stair(tfirst))
++ + sar * 1m * (-8 * (2 * above(v(held0)) - 1) * ramp1n(171.5n) - 4 * (2 * above(v(held1)) - 1) * ramp1n(211.5n)
++   - 2 * (2 * above(v(held2)) - 1) * ramp1n(251.5n) - (1 * (2 * above(v(held3)) - 1) + sar_fine_below_mv) * ramp1n(310n)
++   + sar_fine_mv * stair(350n))
 xrfb fbs vfb 0 sky130_fd_pr__res_high_po w=1 l=3.1
 
 * comparator under test, D into a logic input
@@ -77,24 +109,30 @@ cload_d d 0 5f
 
 .control
 set num_threads=1
-save v(vdd) v(d) v(lat) v(vbn)
+save v(vdd) v(d) v(lat) v(vbn) v(held0) v(held1) v(held2) v(held3)
 
-* search the threshold in passes: 3 mV steps over +/-15 mV, then 0.75 mV steps across
-* 9 mV around the first estimate; a fine pass that misses the flip falls back to 0.75 mV
-* steps over the whole +/-15 mV
+* search the threshold: a binary search and a 0.75 mV staircase in one run; if that
+* staircase does not go from low to high decisions, 3 mV steps over +/-15 mV, then
+* 0.75 mV steps across 9 mV around that estimate; a fine pass that misses the flip
+* falls back to 0.75 mV steps over the whole +/-15 mV
 let pass = 0
+let stage = 0
 let done = 0
 let failed = 0
-let vbegin = -15
-let vinc = 3
-let nstep = 11
+let vbegin = 0
+let vinc = 0.75
+let nstep = 9
+let first = 4
 while done = 0
-  let vstart_v = vbegin / 1000
-  let vstep_v = vinc / 1000
-  alterparam vstart = $&vstart_v
-  alterparam vstep = $&vstep_v
-  reset
-  let tstop = 200n + 40n * nstep
+  if stage > 0
+    let vstart_v = vbegin / 1000
+    let vstep_v = vinc / 1000
+    alterparam sar = 0
+    alterparam vstart = $&vstart_v
+    alterparam vstep = $&vstep_v
+    reset
+  end
+  let tstop = 200n + 40n * (first + nstep)
   tran 0.5n $&tstop
 
   * check that the bias sat at its operating point from time zero
@@ -109,13 +147,25 @@ while done = 0
     end
   end
 
-  * read D after the decision on each step; step k is sampled at 140 ns + 40 ns k
+  * the estimate that the binary search leaves, from its four held decisions
   let half = v(vdd)[1] / 2
+  if stage = 0
+    let last = length(v(held0)) - 1
+    let estimate = 0
+    let estimate = estimate - 8 * (2 * (v(held0)[last] gt half) - 1)
+    let estimate = estimate - 4 * (2 * (v(held1)[last] gt half) - 1)
+    let estimate = estimate - 2 * (2 * (v(held2)[last] gt half) - 1)
+    let estimate = estimate - 1 * (2 * (v(held3)[last] gt half) - 1)
+    echo "offset: the binary search leaves $&estimate mV"
+    let vbegin = estimate - 3
+  end
+
+  * read D after the decision on each level k of the pass, at 230 ns + 40 ns (first + k)
   let decision = 0 * vector(nstep)
   let missing = 0
   let k = 0
   while k < nstep
-    let tread = 190n + 40n * k
+    let tread = 230n + 40n * (first + k)
     let dk = -1
     meas tran dk find v(d) at=$&tread
     if dk < -0.5
@@ -150,29 +200,41 @@ while done = 0
     let crossed = 1
   end
 
-  * choose the next pass
+  * choose the next pass; a staircase's first ramp, at tfirst, already adds vstep, so its
+  * level vstart + k vstep is sampled at 140 ns + 40 ns k and read at 190 ns + 40 ns k
+  let first = -1
   if failed = 1
     let done = 1
   else
     if crossed = 1
       let threshold = vbegin + vinc * (zeros - 0.5)
-      if pass = 0
+      if stage = 1
         let vbegin = threshold - 4.5
         let vinc = 0.75
         let nstep = 13
+        let stage = 2
       else
         let done = 1
       end
     else
-      if pass = 1
-        echo "offset: the fine pass missed the flip, sweeping +/-15 mV in 0.75 mV steps"
+      if stage = 0
+        echo "offset: the staircase after the binary search missed the flip, sweeping +/-15 mV in 3 mV steps"
         let vbegin = -15
-        let vinc = 0.75
-        let nstep = 41
+        let vinc = 3
+        let nstep = 11
+        let stage = 1
       else
-        echo "offset: the sweep does not start low and end high (missing $&missing)"
-        let failed = 1
-        let done = 1
+        if stage = 2
+          echo "offset: the fine pass missed the flip, sweeping +/-15 mV in 0.75 mV steps"
+          let vbegin = -15
+          let vinc = 0.75
+          let nstep = 41
+          let stage = 3
+        else
+          echo "offset: the sweep does not start low and end high (missing $&missing)"
+          let failed = 1
+          let done = 1
+        end
       end
     end
   end

@@ -18,7 +18,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk) v(pd) v(vfb) v(xdut.p1e) v(xdut.p1eb) v(xdut.biasok) v(err0) v(err1) v(err2) v(err3) v(err4) v(valid) v(xdut.xlogic.count_0) v(xdut.xlogic.count_1) v(xdut.xlogic.count_2) v(xdut.xlogic.count_3)
-tran 1n 2.0u
+tran 1n 1.8u
 wrdata codes.txt v(vdd) v(clk) v(pd) v(vfb) v(xdut.p1e) v(xdut.p1eb) v(xdut.biasok) v(err0) v(err1) v(err2) v(err3) v(err4) v(valid) v(xdut.xlogic.count_0) v(xdut.xlogic.count_1) v(xdut.xlogic.count_2) v(xdut.xlogic.count_3)
 rusage time
 .endc

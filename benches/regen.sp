@@ -76,10 +76,13 @@ cload_d d 0 5f
 .control
 set num_threads=1
 save v(vdd) v(lat) v(xdut.oa) v(xdut.ob) v(d)
-tran 10p 480n
+* Steps are held to 50 ps at most; the latch's growth sets shorter steps by itself, and the
+* crossings below are read on the logarithm of the difference, which a growing exponential
+* makes a straight line between time points.
+tran 10p 480n 0 50p
 
-* grow the latch output difference from 50 mV to 400 mV after each strobe
-let diff = abs(v(xdut.oa) - v(xdut.ob))
+* grow the latch output difference from 50 mV to 400 mV after each strobe (ln 0.05 and ln 0.4)
+let diff = ln(abs(v(xdut.oa) - v(xdut.ob)) + 1e-9)
 let half = v(vdd)[1] / 2
 let worst = 0
 let found = 0
@@ -87,12 +90,14 @@ let tstrobe = 0
 let tlow = 0
 let thigh = 0
 foreach k 8 9 10 11
-  meas tran tstrobe when v(lat)=$&half rise=$k
+  * strobe k rises at about 40 ns k + 1 ns; it is found in a window from 10 ns before
+  let tsearch = 40n * $k - 10n
+  meas tran tstrobe when v(lat)=$&half rise=1 from=$&tsearch
   if tstrobe > 0
     let tfrom = tstrobe
     let tto = tstrobe + 2.4e-9
-    meas tran tlow when diff=0.05 rise=1 from=$&tfrom to=$&tto
-    meas tran thigh when diff=0.4 rise=1 from=$&tfrom to=$&tto
+    meas tran tlow when diff=-2.995732 rise=1 from=$&tfrom to=$&tto
+    meas tran thigh when diff=-0.916291 rise=1 from=$&tfrom to=$&tto
     if thigh > tlow
       let tau = (thigh - tlow) / ln(8)
       echo "strobe $k: tau $&tau"

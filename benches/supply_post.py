@@ -51,7 +51,7 @@ def power_down(table):
     start = rises[0] + PD_SETTLE
     stop = start + PD_WINDOW
     edges = clock_edges(table, half)
-    if np.count_nonzero((edges > start) & (edges < stop)) < 2 * 8 - 1:
+    if np.count_nonzero((edges > start) & (edges < stop)) < 2 * round(PD_WINDOW / PERIOD) - 1:
         raise PostError("CLK is not running through the power-down window")
     running = drawn_current(table, start, stop)
 

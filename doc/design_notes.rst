@@ -643,3 +643,67 @@ CI took 54 minutes against 45
    decks started at 1981 s and ended the run at 2939 s. CI is therefore still over its 45 minutes.
    What remains is the order: the power-up rows are the project's own and run after the
    specification's rows, so their 15 CPU minutes each always come last.
+
+CI still over 45 minutes at b9bb4ef
+   The clean-clone .ci/run at b9bb4ef took 2998 s (2026-12-26). Read from its run folders, the 120
+   offset samples ended at 440 s, the ff_cold ripple deck then took 2242 s of analysis on one core, and
+   the two power-up decks, queued last, started at about 2080 s and ended the run at 2984 s. Every
+   whole-circuit deck at ff_cold takes about twice the analysis time of the same deck at tt (2052 s
+   against 936 s for convert), and the offset samples take 48 s at ff_cold against 22 s at the others.
+
+   - Why ff_cold is slow. A 300 ns cut of the CI convert deck took 9.3 Newton iterations for each time
+     point at ff_cold against 5.0 at tt, and 1843 points against 1334; 100 ns cuts took 4.9 at ff and
+     27 C and 5.7 at tt and -40 C. With the logic, the array, the bias and the ladder taken out in turn, the clock
+     generator alone still took 7.8 iterations a point at ff_cold against 4.1 at ff and 27 C (scratch
+     decks, 100 ns). Chains of four inverters showed the cause: at ff and -40 C an nfet at L = 0.15 um
+     takes two to five times the iterations once it is 0.74 um wide or wider (0.65 um: 1168 iterations,
+     1 um: 2774, 3 um: 5376), and at L = 0.18 um the penalty is gone (2 um: 1308 against 3918 at
+     L = 0.15 um). No pfet width and no ngspice option tried (gmin, rshunt, cshunt, trtol, reltol,
+     chgtol, itl4, gear, bypass, newtrunc, a larger largest step) changed it. Drawing every nfet of the
+     clock generator at L = 0.18 um cut the transient iterations of a 300 ns ff_cold cut of the convert
+     deck by 23 % and its analysis time by 21 % (258 s against 328 s, the two decks run side by side);
+     the same change in the generator's input logic alone did nothing, so it is the phase drivers that
+     count. But the convert bench with the 32 code centres then read 32 wrong codes of 33 at ff_cold
+     against 21 (signoff sim convert at four corners, schematic, 2026-12-26; ss_hot 8 against 6,
+     ss_cold 4 against 5, tt 0), because the ff_cold thresholds already sit about half an LSB high and
+     slower phase edges moved them further. Adding the comparator's strobe, its enable and the SR
+     latch at L = 0.18 um gave 40 wrong codes of 47 there. Neither change was kept: the ff_cold shift
+     is the function row's open work, and the generator's edges are one of its levers.
+   - The offset bench now finds the threshold in one run: four steps of a binary search (8, 4, 2 and
+     1 mV), each set by the decision before it through an ideal sample-and-hold on D, then a staircase of
+     nine 0.75 mV steps from 3 mV below the estimate. If that staircase misses the flip, the two passes
+     of before follow in the same run; that happened in 1 of 120 samples, and the fall-back read it. A sample takes 17 s at tt,
+     14 s at ss_hot, 33 s at ff_cold and 16 s at ss_cold (signoff sim offset at four corners, 8 at a
+     time, 2026-12-26). The comparator decides at the CLK rise after the sampling instant, so a level
+     applied in P2 is decided about 53 ns later; the search's steps are therefore applied in P1, 8 ns
+     before their sampling instant. The figures moved within the bench's own noise: mean plus 3 sigma
+     4.47 mV at tt (4.16 before), 9.72 mV at ss_hot (9.51), 5.30 mV at ff_cold (5.89) and 5.51 mV at
+     ss_cold (5.56). Single samples moved by up to 2 mV, and the same sample read 0.375 mV, -0.375 mV
+     or -1.125 mV with only the largest time step (0.5 or 1 ns) or the form of the staircase source
+     changed (scratch copies of one ff_cold sample with the two-pass bench). The solver's convergence
+     test allows about 0.8 mV on a node near 0.8 V at the default reltol of 1e-3, the same order; a
+     tighter reltol was not tried on this bench.
+   - The regen bench holds its time step to 50 ps instead of 10 ps and reads the 50 mV and 400 mV
+     crossings on the logarithm of the latch difference, which a growing exponential makes straight
+     between points, and finds each strobe in a window from 10 ns before it instead of counting LAT
+     rises. A run takes about 28 s against 87 s, and tau_r reads 50.5, 70.8, 52.1 and 71.5 ps at tt,
+     ss_hot, ff_cold and ss_cold against 52.2, 71.8, 54.4 and 73.5 ps (signoff sim regen, schematic,
+     2026-12-26).
+   - Stopping the convert stimulus after the 32 code centres, without the six-period rests at either
+     window end, would cut the convert decks by 29 % (1.36 us instead of 1.92 us; 653 s of analysis at
+     tt, signoff sim convert at four corners, 2026-12-26). The rests are the test of review finding R2,
+     a step to the middle after a long stay at a window end, so they stay.
+   - The project's comparator rows come after the power-up rows, so the power-up decks are queued
+     before the memory and operating-point runs.
+   - Shorter power-down windows (four clock periods instead of eight) were tried and not kept: the
+     current then still decays, and the figure read 1.007 uA against 0.7145 uA at ss_hot, 1.62 V
+     (signoff sim pd, schematic, 2026-12-26).
+   - The ripple stimulus is the awake code and then the five middle codes in turn, 50 conversions,
+     the row's minimum, and the deck is 2.04 us long instead of 2.08 us. The code dropped was the
+     last, which every corner read right in the CI run at b9bb4ef.
+   - The power-up decks stop at 1.8 us instead of 2.0 us. The supply ramp ends at 1.8 V at 1717 ns,
+     so what is cut is codes at full supply after the ramp. VALID still rises at 1.564 V, and the rows
+     read 7 and 8 wrong codes as before, now of 20 judged codes instead of 25, all of them before
+     1742 ns (signoff sim powerup_zero and powerup_full at ss_cold, schematic, 2026-12-26). A ramp
+     that steps to 1.49 V instead of 1.48 V, with the same slope, moved VALID to 1.568 V and was not
+     kept.
