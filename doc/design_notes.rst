@@ -707,3 +707,15 @@ CI still over 45 minutes at b9bb4ef
      1742 ns (signoff sim powerup_zero and powerup_full at ss_cold, schematic, 2026-12-26). A ramp
      that steps to 1.49 V instead of 1.48 V, with the same slope, moved VALID to 1.568 V and was not
      kept.
+
+   With these changes the clean-clone .ci/run at d1dc643 took 3253 s (2026-12-26), against 2998 s at
+   b9bb4ef. Its offset samples ended at 340 s against 440 s and read the figures above, and tau_r read
+   as above. But every whole-circuit deck took 14 to 19 % longer than at b9bb4ef for the same
+   stimulus (convert 1069 s against 936 s at tt and 2438 s against 2052 s at ff_cold, the CI logs'
+   analysis times), so the ff_cold ripple deck ran until about 3020 s, and the power-up decks, started
+   at 2092 s, ended the run. Each whole-circuit run holds 2.1 GB (a 1 ns cut of the power-up deck
+   reached the same), and eight of them share the machine's memory, which is one likely reason why
+   their speed moves from run to run; that was not measured. CI is still over its 45 minutes. What
+   would still cut it lies in the circuit: the ff_cold decks about a fifth shorter with the clock
+   generator's nfets at L = 0.18 um once that no longer moves the ff_cold thresholds, and less work
+   ahead of the power-up decks, which start after every other deck and set the run's end.

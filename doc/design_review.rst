@@ -135,7 +135,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
        spread.
      - serious
      - The offset is found within one transient, with VFB stepped in fine steps around the tap.
-     - Handled. The offset bench searches in two transients (3 mV steps, then 0.75 mV steps around the first estimate) with alterparam and reset, and signoff keeps a run's mismatch across reset. Of each corner's 30 samples, 20 to 26 read the same as the earlier single-transient staircase and the others one step of 0.75 mV apart, which a new draw of mismatch would not give (signoff sim offset at four corners, schematic, 2026-12-25, design notes).
+     - Handled. The offset bench finds the threshold in one transient: a binary search of 8, 4, 2 and 1 mV steps, each set by the decision before it, then a staircase of 0.75 mV steps around its estimate. Only if that staircase misses the flip (1 of 120 samples) does the bench search again in two more transients with alterparam and reset, and signoff keeps a run's mismatch across reset: of each corner's 30 samples, 20 to 26 read the same with the two-transient search as with the earlier single-transient staircase and the others one step of 0.75 mV apart, which a new draw of mismatch would not give (signoff sim offset at four corners, schematic, 2026-12-25 and 26, design notes).
    * - F1
      - The preamplifier gain was 3.14 to 3.56 over the corners, below 4, so the latch offset was divided by about 2.3 with the COS divider.
      - serious
@@ -160,7 +160,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - The offset and regen benches measured from 100 to 110 ns while the bias takes up to 317 ns to start at ss_hot.
      - moderate
      - Measure only after the bias has settled at the slowest corner.
-     - Fixed. In these benches the bias starts at its operating point: VBN at 10 ns is within 0.004 mV of its final value at every corner, and VCMI settles within 190 ns at ss_hot. Both benches measure from 270 ns, and the offset bench gives no figure if VBN moved by more than 2 mV before its first step (offset and regen rows in CI).
+     - Fixed. In these benches the bias starts at its operating point: VBN at 10 ns is within 0.004 mV of its final value at every corner, and VCMI is within about 0.6 mV of its final value by 150 ns at ss_hot. The offset bench reads its threshold from a staircase that starts at 310 ns, after a binary search on the samples from 140 ns that only places the staircase, and gives no figure if VBN moved by more than 2 mV before 140 ns; the regen bench reads its strobes from 320 ns (offset and regen rows in CI).
    * - F6
      - The VFB pin was 2.4 to 2.8 mV short of its source at the sampling instant after a 150 mV jump, uncounted.
      - moderate
@@ -180,7 +180,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - CI took about an hour on 8 cores.
      - serious
      - Whole-circuit decks that do not concern wake-up start awake and step only the conversions their rows need.
-     - convert, ripple and power start awake; CI prints its wall time and each deck's CPU time. Open on time: the clean-clone .ci/run took 3256 s of wall time on 8 cores before this round, 2765 s at 787369a and 2953 s at ba363eb (2026-12-25 and 26) after the awake state was held without .ic and the offset, regen and power-up decks were shortened. The last two runs did nearly the same work and their decks' analysis times differ by 12 %. The power-up decks start last, at about 1950 s, and end the run, over the 45 minutes (design notes).
+     - convert, ripple and power start awake; CI prints its wall time and each deck's CPU time. Open on time: the clean-clone .ci/run took 3256 s of wall time on 8 cores before this round, 2765 s at 787369a and 2953 s at ba363eb (2026-12-25 and 26) after the awake state was held without .ic and the offset, regen and power-up decks were shortened. The last two runs did nearly the same work and their decks' analysis times differ by 12 %. After the offset search was made one transient, regen's time step was relaxed and the ripple and power-up decks were cut to what their rows need, the run at d1dc643 took 3253 s (2026-12-26): its offset samples ended at 340 s against 440 s at b9bb4ef, but the same decks ran 14 to 19 % slower than at b9bb4ef, and the power-up decks, started at 2092 s, ended the run. Open: over the 45 minutes (design notes, CI still over 45 minutes at b9bb4ef).
    * - F10
      - The taps carried a static error that followed VFB, up to -2.5 mV after a stay at a window end.
      - serious

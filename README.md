@@ -23,19 +23,19 @@ hemwin converts at every corner with every block drawn as transistors. At typica
 function bench is right, but codes after large steps are still wrong at the other corners and under
 supply ripple, and the comparator's offset and memory are open, so sign-off ends in SIGNOFF OPEN with
 those rows listed in `signoff/pending`. Every figure below comes from the schematic (no layout is
-drawn yet), from `signoff run signoff/hemwin.toml` in `.ci/run` on a clean clone at commit ba363eb
-(2026-12-26); the worst corner is named. That run took 2953 s of wall time on 8 cores, over the
-45 minutes that CI aims at (design notes, CI took 54 minutes against 45).
+drawn yet), from `signoff run signoff/hemwin.toml` in `.ci/run` on a clean clone at commit d1dc643
+(2026-12-26); the worst corner is named. That run took 3253 s of wall time on 8 cores, over the
+45 minutes that CI aims at (design notes, CI still over 45 minutes at b9bb4ef).
 
 | row | limit | figure | corner | netlist | status |
 |---|---|---|---|---|---|
-| offset, 3 sigma over 30 samples | at most 3.0 mV | 9.51 mV at ss_hot (4.16 at tt, 5.56 at ss_cold, 5.89 at ff_cold, mean included) | every corner | schematic | open |
-| tau_r | at most 150 ps | 73.5 ps | ss_cold | schematic | met |
+| offset, 3 sigma over 30 samples | at most 3.0 mV | 9.72 mV at ss_hot (4.47 at tt, 5.51 at ss_cold, 5.30 at ff_cold, mean included) | every corner | schematic | open |
+| tau_r | at most 150 ps | 71.5 ps | ss_cold | schematic | met |
 | function_typical, wrong codes | 0 | 0 | tt | schematic | met |
 | function, wrong codes | 0 | 22 | ff_cold (0 to 22) | schematic | open |
 | function_conversions | at least 32 | 47 | every corner | schematic | met |
 | ripple, wrong codes | 0 | 34 | ff_cold (15 to 34) | schematic | open |
-| ripple_conversions | at least 50 | 51 | every corner | schematic | met |
+| ripple_conversions | at least 50 | 50 | every corner | schematic | met |
 | wakeup | at most 1000 ns | 711.6 ns | ss_cold | schematic | met |
 | bias_startup | at most 1000 ns | 305.3 ns | ss_cold | schematic | met |
 | pd_current, 85 C | at most 2 uA | 0.715 uA | ss, 1.62 V | schematic | met (stretch 0.5 uA missed) |
@@ -45,7 +45,7 @@ drawn yet), from `signoff run signoff/hemwin.toml` in `.ci/run` on a clean clone
 | comparator_memory (project row, review F2) | at most 0.25 mV | 0.86 mV | ss_cold (0.22 to 0.86 mV) | schematic | open |
 | wakeup_codes (project row, review L4) | 0 | 19 | ff_cold (0 to 19) | schematic | open |
 | powerup_from_zero, powerup_from_full (project rows, review L2 and R1) | 0 | 7 and 8, VALID at 1.564 V | ss_cold | schematic | open |
-| powerup_conversions (project row) | at least 15 | 25 | ss_cold | schematic | met |
+| powerup_conversions (project row) | at least 15 | 20 | ss_cold | schematic | met |
 
 The power bench splits the active supply current at tt by block:
 
