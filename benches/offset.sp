@@ -109,7 +109,7 @@ cload_d d 0 5f
 
 .control
 set num_threads=1
-save v(vdd) v(d) v(lat) v(vbn) v(held0) v(held1) v(held2) v(held3)
+save v(vdd) v(d) v(lat) v(vbn) v(fbs)
 
 * search the threshold: a binary search and a 0.75 mV staircase in one run; if that
 * staircase does not go from low to high decisions, 3 mV steps over +/-15 mV, then
@@ -147,17 +147,13 @@ while done = 0
     end
   end
 
-  * the estimate that the binary search leaves, from its four held decisions
+  * the staircase after the binary search starts from the level that the search applied at 310 ns
   let half = v(vdd)[1] / 2
   if stage = 0
-    let last = length(v(held0)) - 1
-    let estimate = 0
-    let estimate = estimate - 8 * (2 * (v(held0)[last] gt half) - 1)
-    let estimate = estimate - 4 * (2 * (v(held1)[last] gt half) - 1)
-    let estimate = estimate - 2 * (2 * (v(held2)[last] gt half) - 1)
-    let estimate = estimate - 1 * (2 * (v(held3)[last] gt half) - 1)
+    meas tran fb_first find v(fbs) at=330n
+    let vbegin = (fb_first - 0.8) * 1000
+    let estimate = vbegin + 3
     echo "offset: the binary search leaves $&estimate mV"
-    let vbegin = estimate - 3
   end
 
   * read D after the decision on each level k of the pass, at 230 ns + 40 ns (first + k)
