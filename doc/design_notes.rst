@@ -644,6 +644,22 @@ CI took 54 minutes against 45
    What remains is the order: the power-up rows are the project's own and run after the
    specification's rows, so their 15 CPU minutes each always come last.
 
+The offset search read its estimate one decision late
+   The first form of the one-run offset search held each decision 1 ns before applying the next level
+   in P2, 40 ns after the level before it. But the comparator samples at the CLK fall and decides at
+   the next CLK rise, about 53 ns after a level applied in P2, so each step followed the decision on
+   the level before the last, and two tt samples whose thresholds were near -1 and +2 mV left
+   estimates of -9 and +9 mV. The search's levels are now applied in P1, 8 ns before their sampling
+   instant, so each decision is in D before the next level; the control code takes the staircase's
+   start from the level the deck applied at 310 ns, which gave the same figure at all 120 samples as
+   the arithmetic it replaced (signoff sim offset at four corners, schematic, 2026-12-26).
+
+The regen bench lost its last strobe at ss_cold
+   With the time step relaxed to 50 ps, the regen bench counted one LAT rise more before 320 ns at
+   ss_cold, so "rise=11" fell past the end of the run and the row gave no figure. Each strobe is now
+   found as the first LAT rise from 10 ns before its expected time (signoff sim regen, schematic,
+   2026-12-26).
+
 CI still over 45 minutes at b9bb4ef
    The clean-clone .ci/run at b9bb4ef took 2998 s (2026-12-26). Read from its run folders, the 120
    offset samples ended at 440 s, the ff_cold ripple deck then took 2242 s of analysis on one core, and
@@ -655,7 +671,7 @@ CI still over 45 minutes at b9bb4ef
      point at ff_cold against 5.0 at tt, and 1843 points against 1334; 100 ns cuts took 4.9 at ff and
      27 C and 5.7 at tt and -40 C. With the logic, the array, the bias and the ladder taken out in turn, the clock
      generator alone still took 7.8 iterations a point at ff_cold against 4.1 at ff and 27 C (scratch
-     decks, 100 ns). Chains of four inverters showed the cause: at ff and -40 C an nfet at L = 0.15 um
+     decks, 100 ns). Chains of four inverters (scratch decks at ff and 1.98 V, 200 ns) showed the cause: at ff and -40 C an nfet at L = 0.15 um
      takes two to five times the iterations once it is 0.74 um wide or wider (0.65 um: 1168 iterations,
      1 um: 2774, 3 um: 5376), and at L = 0.18 um the penalty is gone (2 um: 1308 against 3918 at
      L = 0.15 um). No pfet width and no ngspice option tried (gmin, rshunt, cshunt, trtol, reltol,
