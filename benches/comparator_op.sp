@@ -92,5 +92,6 @@ echo "tail_ua = $&tail_ua"
 echo "vcmi = $&v(vcmi)"
 echo "vcml = $&v(vcml)"
 echo "vbn = $&v(vbn)"
+rusage time
 .endc
 .end

@@ -163,5 +163,6 @@ if missing = 0 & abs(gain_top) gt 0.1 & abs(gain_bottom) gt 0.1
 else
   echo "memory: no reading (missing strobes $&missing, gains $&gain_top and $&gain_bottom)"
 end
+rusage time
 .endc
 .end

@@ -241,5 +241,6 @@ if failed = 0
   echo "offset_mv = $&threshold"
   echo "offset: $&flips changes of decision across the last pass, $&pass passes"
 end
+rusage time
 .endc
 .end

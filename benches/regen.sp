@@ -118,5 +118,6 @@ if found = 4
 else
   echo "regen: latch growth found after $&found of 4 strobes"
 end
+rusage time
 .endc
 .end

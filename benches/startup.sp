@@ -241,6 +241,7 @@ if (i_run gt -100) & (i_off gt -100)
 else
   echo "no supply current figure"
 end
+rusage time
 .endc
 
 .end
