@@ -140,30 +140,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2000 0 0 {name=C1 model=cap_mim_m3_1 W=10
 C {lab_pin.sym} 2000 1970 0 1 {name=l22a lab=VBN}
 C {lab_pin.sym} 2000 2030 0 1 {name=l22b lab=VSS}
 T {0.25 pF, small because the tails already give 1 pF and VBN must settle fast} 2060 1920 0 0 0.2 0.2 {}
-T {VCMI replica} 3000 1750 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 2000 0 0 {name=MP13 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1970 0 1 {name=l23s lab=VDD}
-C {lab_pin.sym} 2980 2000 0 0 {name=l23g lab=PGR}
-C {lab_pin.sym} 3020 2030 0 1 {name=l23d lab=VCMH}
-C {lab_pin.sym} 3020 2000 0 1 {name=l23b lab=VDD}
-T {first of three 3 uA copies, on PGR} 3060 1920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 2000 0 0 {name=MP14 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 1970 0 1 {name=l24s lab=VDD}
-C {lab_pin.sym} 3980 2000 0 0 {name=l24g lab=PGR}
-C {lab_pin.sym} 4020 2030 0 1 {name=l24d lab=VCMH}
-C {lab_pin.sym} 4020 2000 0 1 {name=l24b lab=VDD}
-T {second copy} 4060 1920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5000 2000 0 0 {name=MN13 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5020 1970 0 1 {name=l25d lab=VCMR}
-C {lab_pin.sym} 4980 2000 0 0 {name=l25g lab=VCMR}
-C {lab_pin.sym} 5020 2030 0 1 {name=l25s lab=VS}
-C {lab_pin.sym} 5020 2000 0 1 {name=l25b lab=VSS}
-T {replica of one input device, gives its VGS at 6 uA, top of the replica is VCMR} 5060 1920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 6000 2000 0 0 {name=RC W=0.69 L=71 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 6000 1970 0 1 {name=l26p lab=VR}
-C {lab_pin.sym} 6000 2030 0 1 {name=l26m lab=VSS}
-C {lab_pin.sym} 5980 2000 0 0 {name=l26b lab=VSS}
-T {34 kohm, with the native diodes stands in for the tail, its drop tracks the tail VDSAT} 6060 1920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 7000 2000 0 0 {name=C2 model=cap_mim_m3_1 W=40 L=40 MF=4 spiceprefix=X}
 C {lab_pin.sym} 7000 1970 0 1 {name=l27a lab=VCMI}
 C {lab_pin.sym} 7000 2030 0 1 {name=l27b lab=VSS}
@@ -270,38 +246,6 @@ C {lab_pin.sym} 9980 4000 0 0 {name=lmp22g lab=PDN}
 C {lab_pin.sym} 10020 4030 0 1 {name=lmp22c lab=SA}
 C {lab_pin.sym} 10020 4000 0 1 {name=lmp22b lab=VDD}
 T {precharges SA to VDD in power-down, keeps MP21 off and the chain quiet} 10060 3920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 6000 2300 0 0 {name=MN34 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 6020 2270 0 1 {name=lmn34a lab=VS}
-C {lab_pin.sym} 5980 2300 0 0 {name=lmn34b lab=VS}
-C {lab_pin.sym} 6020 2330 0 1 {name=lmn34c lab=VQ}
-C {lab_pin.sym} 6020 2300 0 1 {name=lmn34d lab=VSS}
-T {native diode, 40 to 60 mV that falls with temperature, flattens the drift of the tail headroom} 6060 2220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 7000 2300 0 0 {name=MN35 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 7020 2270 0 1 {name=lmn35a lab=VQ}
-C {lab_pin.sym} 6980 2300 0 0 {name=lmn35b lab=VQ}
-C {lab_pin.sym} 7020 2330 0 1 {name=lmn35c lab=VR}
-C {lab_pin.sym} 7020 2300 0 1 {name=lmn35d lab=VSS}
-T {second native diode, equal to MN34} 7060 2220 0 0 0.2 0.2 {}
-T {VCML replica} 0 4750 0 0 0.4 0.4 {}
-T {VCLR is the VGS of three VBN diode units at 9 uA plus the RL drop, so it follows VBN and the latch input threshold and needs no amplifier.} 0 4820 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 5000 0 0 {name=MP30 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 4970 0 1 {name=lmp30a lab=VDD}
-C {lab_pin.sym} -20 5000 0 0 {name=lmp30b lab=PGR}
-C {lab_pin.sym} 20 5030 0 1 {name=lmp30c lab=VCLH}
-C {lab_pin.sym} 20 5000 0 1 {name=lmp30d lab=VDD}
-T {3 uA copy from PGR, first of three} 60 4920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 5000 0 0 {name=MP31 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 4970 0 1 {name=lmp31a lab=VDD}
-C {lab_pin.sym} 980 5000 0 0 {name=lmp31b lab=PGR}
-C {lab_pin.sym} 1020 5030 0 1 {name=lmp31c lab=VCLH}
-C {lab_pin.sym} 1020 5000 0 1 {name=lmp31d lab=VDD}
-T {second 3 uA copy} 1060 4920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 5000 0 0 {name=MP32 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 4970 0 1 {name=lmp32a lab=VDD}
-C {lab_pin.sym} 1980 5000 0 0 {name=lmp32b lab=PGR}
-C {lab_pin.sym} 2020 5030 0 1 {name=lmp32c lab=VCLH}
-C {lab_pin.sym} 2020 5000 0 1 {name=lmp32d lab=VDD}
-T {third 3 uA copy} 2060 4920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 5000 0 0 {name=RL W=0.69 L=114 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 4970 0 1 {name=lrlp lab=VCLR}
 C {lab_pin.sym} 3000 5030 0 1 {name=lrlm lab=NL}
@@ -335,98 +279,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 8000 5000 0 0 {name=C3 model=cap_mim_m3_1 W=40
 C {lab_pin.sym} 8000 4970 0 1 {name=l33a lab=VCML}
 C {lab_pin.sym} 8000 5030 0 1 {name=l33b lab=VSS}
 T {12.8 pF on the follower output: the latch reset at the rise of P1E kicks all 62 latch inputs at once, and a smaller capacitor let VCML jump by 0.36 V, which cut off the preamplifier loads through the offset capacitors} 8060 4920 0 0 0.2 0.2 {}
-T {VCMI follower} 0 2550 0 0 0.4 0.4 {}
-T {A native follower copies VCMR onto VCMI and drives the array in both directions. MN40 runs at the follower density and carries the replica current, so the two VGS cancel. Native devices have a large drain sensitivity, so RGI puts 0.17 V more VDS on MN40 and the cascode MN48 holds the follower drain near that, away from VDD.} 0 2620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=MP42 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2770 0 1 {name=lmp420 lab=VDD}
-C {lab_pin.sym} -20 2800 0 0 {name=lmp421 lab=PGR}
-C {lab_pin.sym} 20 2830 0 1 {name=lmp422 lab=VCMH}
-C {lab_pin.sym} 20 2800 0 1 {name=lmp423 lab=VDD}
-T {third 3 uA copy, 9 uA in all, the extra 3 uA flows through RGI} 60 2720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 2800 0 0 {name=RGI W=0.69 L=117 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 2770 0 1 {name=lrgip lab=VCMH}
-C {lab_pin.sym} 1000 2830 0 1 {name=lrgim lab=VCMG}
-C {lab_pin.sym} 980 2800 0 0 {name=lrgib lab=VSS}
-T {57 kohm at 3 uA, gate of MN40 0.17 V below its drain} 1060 2720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2800 0 0 {name=MN49 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 2770 0 1 {name=lmn490 lab=VCMG}
-C {lab_pin.sym} 1980 2800 0 0 {name=lmn491 lab=VBN}
-C {lab_pin.sym} 2020 2830 0 1 {name=lmn492 lab=VSS}
-C {lab_pin.sym} 2020 2800 0 1 {name=lmn493 lab=VSS}
-T {3 uA sink for RGI, one VBN diode unit} 2060 2720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 3000 2800 0 0 {name=MN40 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 3020 2770 0 1 {name=lmn400 lab=VCMH}
-C {lab_pin.sym} 2980 2800 0 0 {name=lmn401 lab=VCMG}
-C {lab_pin.sym} 3020 2830 0 1 {name=lmn402 lab=VCMR}
-C {lab_pin.sym} 3020 2800 0 1 {name=lmn403 lab=VSS}
-T {native diode at 6 uA, one follower VGS above VCMR} 3060 2720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 4000 2800 0 0 {name=MN48 L=0.5 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 4020 2770 0 1 {name=lmn480 lab=VDI}
-C {lab_pin.sym} 3980 2800 0 0 {name=lmn481 lab=VCMH}
-C {lab_pin.sym} 4020 2830 0 1 {name=lmn482 lab=VCMD}
-C {lab_pin.sym} 4020 2800 0 1 {name=lmn483 lab=VSS}
-T {cascode, 16 MN40 units so its VGS is near zero, its gate at VCMH keeps the follower VDS near that of MN40} 4060 2720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 5000 2800 0 0 {name=MN41 L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 5020 2770 0 1 {name=lmn410 lab=VCMD}
-C {lab_pin.sym} 4980 2800 0 0 {name=lmn411 lab=VCMG}
-C {lab_pin.sym} 5020 2830 0 1 {name=lmn412 lab=VCMI}
-C {lab_pin.sym} 5020 2800 0 1 {name=lmn413 lab=VSS}
-T {follower, four MN40 units at 24 uA, source at VCMR as in MN40 so the body effect matches} 5060 2720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6000 2800 0 0 {name=MP40 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6020 2770 0 1 {name=lmp400 lab=VDD}
-C {lab_pin.sym} 5980 2800 0 0 {name=lmp401 lab=PD}
-C {lab_pin.sym} 6020 2830 0 1 {name=lmp402 lab=VDI}
-C {lab_pin.sym} 6020 2800 0 1 {name=lmp403 lab=VDD}
-T {opens the follower drain in power-down, a native device leaks at VGS=0} 6060 2720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 7000 2800 0 0 {name=MN42 L=1 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 7020 2770 0 1 {name=lmn420 lab=VCMI}
-C {lab_pin.sym} 6980 2800 0 0 {name=lmn421 lab=VBN}
-C {lab_pin.sym} 7020 2830 0 1 {name=lmn422 lab=VSS}
-C {lab_pin.sym} 7020 2800 0 1 {name=lmn423 lab=VSS}
-T {eight VBN diode units, 24 uA, four times the MN40 current so the follower runs at the MN40 density} 7060 2720 0 0 0.2 0.2 {}
-T {VCML follower} 0 5550 0 0 0.4 0.4 {}
-T {A native follower copies VCLR onto VCML and sources the charge that the latch strobe takes from the offset-storage plates, about 80 uA on average in pulses of a few hundred uA. RGL gives MN44 0.17 V more VDS. VCML is on the latch side, so its drain sensitivity needs no cascode.} 0 5620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 5800 0 0 {name=MP43 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 5770 0 1 {name=lmp430 lab=VDD}
-C {lab_pin.sym} -20 5800 0 0 {name=lmp431 lab=PGR}
-C {lab_pin.sym} 20 5830 0 1 {name=lmp432 lab=VCLH}
-C {lab_pin.sym} 20 5800 0 1 {name=lmp433 lab=VDD}
-T {fourth 3 uA copy, the extra 3 uA flows through RGL} 60 5720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 5800 0 0 {name=RGL W=0.69 L=117 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 5770 0 1 {name=lrglp lab=VCLH}
-C {lab_pin.sym} 1000 5830 0 1 {name=lrglm lab=VCLG}
-C {lab_pin.sym} 980 5800 0 0 {name=lrglb lab=VSS}
-T {57 kohm at 3 uA, gate of MN44 0.17 V below its drain} 1060 5720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 5800 0 0 {name=MN50 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 5770 0 1 {name=lmn500 lab=VCLG}
-C {lab_pin.sym} 1980 5800 0 0 {name=lmn501 lab=VBN}
-C {lab_pin.sym} 2020 5830 0 1 {name=lmn502 lab=VSS}
-C {lab_pin.sym} 2020 5800 0 1 {name=lmn503 lab=VSS}
-T {3 uA sink for RGL, one VBN diode unit} 2060 5720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 3000 5800 0 0 {name=MN44 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 3020 5770 0 1 {name=lmn440 lab=VCLH}
-C {lab_pin.sym} 2980 5800 0 0 {name=lmn441 lab=VCLG}
-C {lab_pin.sym} 3020 5830 0 1 {name=lmn442 lab=VCLR}
-C {lab_pin.sym} 3020 5800 0 1 {name=lmn443 lab=VSS}
-T {native diode at 9 uA, one follower VGS above VCLR} 3060 5720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 4000 5800 0 0 {name=MN45 L=0.5 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 4020 5770 0 1 {name=lmn450 lab=VDL}
-C {lab_pin.sym} 3980 5800 0 0 {name=lmn451 lab=VCLG}
-C {lab_pin.sym} 4020 5830 0 1 {name=lmn452 lab=VCML}
-C {lab_pin.sym} 4020 5800 0 1 {name=lmn453 lab=VSS}
-T {follower, eight MN44 units, stays near weak inversion at the load peaks} 4060 5720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5000 5800 0 0 {name=MP41 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5020 5770 0 1 {name=lmp410 lab=VDD}
-C {lab_pin.sym} 4980 5800 0 0 {name=lmp411 lab=PD}
-C {lab_pin.sym} 5020 5830 0 1 {name=lmp412 lab=VDL}
-C {lab_pin.sym} 5020 5800 0 1 {name=lmp413 lab=VDD}
-T {drain switch, wide so the load peaks drop under 0.2 V at ss_cold} 5060 5720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6000 5800 0 0 {name=MN46 L=1 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 6020 5770 0 1 {name=lmn460 lab=VCML}
-C {lab_pin.sym} 5980 5800 0 0 {name=lmn461 lab=VBN}
-C {lab_pin.sym} 6020 5830 0 1 {name=lmn462 lab=VSS}
-C {lab_pin.sym} 6020 5800 0 1 {name=lmn463 lab=VSS}
-T {eight VBN diode units, 24 uA} 6060 5720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 8000 1000 0 0 {name=MN51 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 8020 970 0 1 {name=lmn510 lab=VDD}
 C {lab_pin.sym} 7980 1000 0 0 {name=lmn511 lab=ST}
@@ -449,23 +301,167 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 6800 0 0 {name=CY model=cap_mim_m3_1 W=4 
 C {lab_pin.sym} 2000 6770 0 1 {name=lcya lab=Y}
 C {lab_pin.sym} 2000 6830 0 1 {name=lcyb lab=VDD}
 T {35 fF to VDD, holds Y high when PG steps} 2060 6720 0 0 0.2 0.2 {}
-T {replica mirror} 4000 6550 0 0 0.4 0.4 {}
-T {The seven replica copies hang on PGR, a mirror of VBN, instead of PG. This takes 56 um2 of gate off the core, and VCMI and VCML rise with VBN instead of following the core overshoot, which would pump charge into the taps.} 4000 6620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 6800 0 0 {name=MN52 L=1 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 6770 0 1 {name=lmn520 lab=PGR}
+C {lab_pin.sym} 4020 6770 0 1 {name=lmn520 lab=NC52}
 C {lab_pin.sym} 3980 6800 0 0 {name=lmn521 lab=VBN}
 C {lab_pin.sym} 4020 6830 0 1 {name=lmn522 lab=VSS}
 C {lab_pin.sym} 4020 6800 0 1 {name=lmn523 lab=VSS}
 T {four VBN diode units, 12 uA} 4060 6720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5000 6800 0 0 {name=MP44 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5020 6770 0 1 {name=lmp440 lab=VDD}
-C {lab_pin.sym} 4980 6800 0 0 {name=lmp441 lab=PGR}
-C {lab_pin.sym} 5020 6830 0 1 {name=lmp442 lab=PGR}
-C {lab_pin.sym} 5020 6800 0 1 {name=lmp443 lab=VDD}
-T {diode of four W=4 L=2 units, each copy on PGR gets 3 uA} 5060 6720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6000 6800 0 0 {name=MP45 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6020 6770 0 1 {name=lmp450 lab=VDD}
 C {lab_pin.sym} 5980 6800 0 0 {name=lmp451 lab=PDN}
 C {lab_pin.sym} 6020 6830 0 1 {name=lmp452 lab=PGR}
 C {lab_pin.sym} 6020 6800 0 1 {name=lmp453 lab=VDD}
 T {pulls PGR to VDD in power-down, so the copies do not leak} 6060 6720 0 0 0.2 0.2 {}
+T {replica mirror} 4000 6550 0 0 0.4 0.4 {}
+T {The copies hang on PGR, a mirror of VBN, instead of PG. This takes their gate off the core, and VCMI and VCML rise with VBN instead of following the core overshoot. Every copy is cascoded from PGC, so its current does not follow VDD, and PGR and PGC carry capacitors to VDD so that a supply edge leaves the copies unmoved.} 4000 6620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5000 6800 0 0 {name=MN54 L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5020 6770 0 1 {name=lmn54d lab=PGC}
+C {lab_pin.sym} 4980 6800 0 0 {name=lmn54g lab=VBN}
+C {lab_pin.sym} 5020 6830 0 1 {name=lmn54s lab=NC52}
+C {lab_pin.sym} 5020 6800 0 1 {name=lmn54b lab=VSS}
+T {cascode of MN52 on VBN, low threshold so MN52 keeps 0.15 V at ss_cold} 5060 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7000 6800 0 0 {name=MP44 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 7020 6770 0 1 {name=lmp44s lab=VDD}
+C {lab_pin.sym} 6980 6800 0 0 {name=lmp44g lab=PGR}
+C {lab_pin.sym} 7020 6830 0 1 {name=lmp44d lab=PGD}
+C {lab_pin.sym} 7020 6800 0 1 {name=lmp44b lab=VDD}
+T {diode of four W=4 L=2 units, each copy on PGR gets 3 uA} 7060 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 8000 6800 0 0 {name=MP46 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 8020 6770 0 1 {name=lmp46s lab=PGD}
+C {lab_pin.sym} 7980 6800 0 0 {name=lmp46g lab=PGC}
+C {lab_pin.sym} 8020 6830 0 1 {name=lmp46d lab=PGR}
+C {lab_pin.sym} 8020 6800 0 1 {name=lmp46b lab=VDD}
+T {its cascode, so the diode sees the VDS of the copies} 8060 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 9000 6800 0 0 {name=RPC W=0.69 L=34 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 9000 6770 0 1 {name=lrpcp lab=PGR}
+C {lab_pin.sym} 9000 6830 0 1 {name=lrpcm lab=PGC}
+C {lab_pin.sym} 8980 6800 0 0 {name=lrpcb lab=VSS}
+T {16 kohm, PGC 0.18 V below PGR for the cascodes} 9060 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 10000 6800 0 0 {name=CPR model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 10000 6770 0 1 {name=lcpra lab=PGR}
+C {lab_pin.sym} 10000 6830 0 1 {name=lcprb lab=VDD}
+T {0.2 pF to VDD, PGR follows a supply edge} 10060 6720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 11000 6800 0 0 {name=CPC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 11000 6770 0 1 {name=lcpca lab=PGC}
+C {lab_pin.sym} 11000 6830 0 1 {name=lcpcb lab=VDD}
+T {0.2 pF to VDD, so does PGC} 11060 6720 0 0 0.2 0.2 {}
+T {VCMI replica} 3000 1750 0 0 0.4 0.4 {}
+T {VCMR is the VGS of one preamplifier input device at its current, over VS, the tail stand-in. MN56 holds VS one VGS below VBN at a tenth of the VBN diode density, so VS follows VBN and the tail VDSAT. MP47 shifts VCMR down to VCMG at the follower density, and VCMG is referred to VSS.} 3000 1820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 2000 0 0 {name=MP13 L=2 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 1970 0 1 {name=lmp13s lab=VDD}
+C {lab_pin.sym} 2980 2000 0 0 {name=lmp13g lab=PGR}
+C {lab_pin.sym} 3020 2030 0 1 {name=lmp13d lab=VCA}
+C {lab_pin.sym} 3020 2000 0 1 {name=lmp13b lab=VDD}
+T {three 3 uA copies, 6 uA for MN13 and 3 uA for MP47} 3060 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 2000 0 0 {name=MP14 L=2 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4020 1970 0 1 {name=lmp14s lab=VCA}
+C {lab_pin.sym} 3980 2000 0 0 {name=lmp14g lab=PGC}
+C {lab_pin.sym} 4020 2030 0 1 {name=lmp14d lab=VCMR}
+C {lab_pin.sym} 4020 2000 0 1 {name=lmp14b lab=VDD}
+T {cascode of MP13} 4060 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 2000 0 0 {name=MN13 L=0.25 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 1970 0 1 {name=lmn13d lab=VCMR}
+C {lab_pin.sym} 4980 2000 0 0 {name=lmn13g lab=VCMR}
+C {lab_pin.sym} 5020 2030 0 1 {name=lmn13s lab=VS}
+C {lab_pin.sym} 5020 2000 0 1 {name=lmn13b lab=VSS}
+T {replica of one input device at 6 uA} 5060 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 2000 0 0 {name=MN56 L=1 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6020 1970 0 1 {name=lmn56d lab=VCMI}
+C {lab_pin.sym} 5980 2000 0 0 {name=lmn56g lab=VBN}
+C {lab_pin.sym} 6020 2030 0 1 {name=lmn56s lab=VS}
+C {lab_pin.sym} 6020 2000 0 1 {name=lmn56b lab=VSS}
+T {tail stand-in, a follower of VBN at a tenth of its density, drain on VCMI so its VDS is still} 6060 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 2000 0 0 {name=MN57 L=1 W=3 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8020 1970 0 1 {name=lmn57d lab=VS}
+C {lab_pin.sym} 7980 2000 0 0 {name=lmn57g lab=VBN}
+C {lab_pin.sym} 8020 2030 0 1 {name=lmn57s lab=VSS}
+C {lab_pin.sym} 8020 2000 0 1 {name=lmn57b lab=VSS}
+T {three VBN diode units, sink MN13 and MN56 together} 8060 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9000 2000 0 0 {name=MP47 L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 9020 1970 0 1 {name=lmp47s lab=VCMR}
+C {lab_pin.sym} 8980 2000 0 0 {name=lmp47g lab=VCMG}
+C {lab_pin.sym} 9020 2030 0 1 {name=lmp47d lab=VCMG}
+C {lab_pin.sym} 9020 2000 0 1 {name=lmp47b lab=VCMR}
+T {level shift, four units at 3 uA, well on its source as in MP48} 9060 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 10000 2000 0 0 {name=MN49 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 10020 1970 0 1 {name=lmn49d lab=VCMG}
+C {lab_pin.sym} 9980 2000 0 0 {name=lmn49g lab=VBN}
+C {lab_pin.sym} 10020 2030 0 1 {name=lmn49s lab=VSS}
+C {lab_pin.sym} 10020 2000 0 1 {name=lmn49b lab=VSS}
+T {3 uA sink for MP47, one VBN diode unit} 10060 1920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 11000 2000 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 11000 1970 0 1 {name=lc4a lab=VCMG}
+C {lab_pin.sym} 11000 2030 0 1 {name=lc4b lab=VSS}
+T {0.2 pF, holds VCMG against the follower gate coupling} 11060 1920 0 0 0.2 0.2 {}
+T {VCMI follower} 0 2550 0 0 0.4 0.4 {}
+T {A pfet_01v8_lvt source follower copies VCMG plus its VSG onto VCMI, with its drain on VSS and its well on its source. MP47 runs at twice the follower density, so the two VSG differ by a ratio and not by a current. The follower current comes from a cascoded copy, so VCMI follows neither VDD nor the follower drain.} 0 2620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2800 0 0 {name=MP49 L=2 W=36 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2770 0 1 {name=lmp49s lab=VDD}
+C {lab_pin.sym} -20 2800 0 0 {name=lmp49g lab=PGR}
+C {lab_pin.sym} 20 2830 0 1 {name=lmp49d lab=VFA}
+C {lab_pin.sym} 20 2800 0 1 {name=lmp49b lab=VDD}
+T {nine 3 uA copies, 24 uA for the follower and 3 uA for MN56} 60 2720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2800 0 0 {name=MP50 L=2 W=36 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 2770 0 1 {name=lmp50s lab=VFA}
+C {lab_pin.sym} 980 2800 0 0 {name=lmp50g lab=PGC}
+C {lab_pin.sym} 1020 2830 0 1 {name=lmp50d lab=VCMI}
+C {lab_pin.sym} 1020 2800 0 1 {name=lmp50b lab=VDD}
+T {cascode of MP49} 1060 2720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2800 0 0 {name=MP48 L=1 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 2770 0 1 {name=lmp48s lab=VCMI}
+C {lab_pin.sym} 1980 2800 0 0 {name=lmp48g lab=VCMG}
+C {lab_pin.sym} 2020 2830 0 1 {name=lmp48d lab=VSS}
+C {lab_pin.sym} 2020 2800 0 1 {name=lmp48b lab=VCMI}
+T {follower, eight MP47 units, sinks the array charge in both phases} 2060 2720 0 0 0.2 0.2 {}
+T {VCML replica} 0 4750 0 0 0.4 0.4 {}
+T {VCLR is the VGS of three VBN diode units plus the RL drop, so it follows VBN and the latch input threshold. MP51 shifts it down to VCLG at the density of MP52.} 0 4820 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5000 0 0 {name=MP30 L=2 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 4970 0 1 {name=lmp30s lab=VDD}
+C {lab_pin.sym} -20 5000 0 0 {name=lmp30g lab=PGR}
+C {lab_pin.sym} 20 5030 0 1 {name=lmp30d lab=VCLR}
+C {lab_pin.sym} 20 5000 0 1 {name=lmp30b lab=VDD}
+T {three 3 uA copies, 6 uA for RL and 3 uA for MP51} 60 4920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 5000 0 0 {name=MP51 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 4970 0 1 {name=lmp51s lab=VCLR}
+C {lab_pin.sym} 980 5000 0 0 {name=lmp51g lab=VCLG}
+C {lab_pin.sym} 1020 5030 0 1 {name=lmp51d lab=VCLG}
+C {lab_pin.sym} 1020 5000 0 1 {name=lmp51b lab=VCLR}
+T {level shift to VCLG, well on its source as in MP52} 1060 4920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 5000 0 0 {name=MN50 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 4970 0 1 {name=lmn50d lab=VCLG}
+C {lab_pin.sym} 1980 5000 0 0 {name=lmn50g lab=VBN}
+C {lab_pin.sym} 2020 5030 0 1 {name=lmn50s lab=VSS}
+C {lab_pin.sym} 2020 5000 0 1 {name=lmn50b lab=VSS}
+T {3 uA sink for MP51, one VBN diode unit} 2060 4920 0 0 0.2 0.2 {}
+T {VCML follower} 0 5550 0 0 0.4 0.4 {}
+T {A flipped follower drives VCML. MP52 carries a fixed current, so VCML sits one VSG above VCLG, and MP53 sources whatever the latch strobe takes from the offset-storage plates, about 80 uA on average in pulses of a few hundred uA. An nfet follower cannot reach VCML from a gate below VDD at ss_cold. RX keeps XL fast so the local loop settles without ringing.} 0 5620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5800 0 0 {name=MP52 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 5770 0 1 {name=lmp52s lab=VCML}
+C {lab_pin.sym} -20 5800 0 0 {name=lmp52g lab=VCLG}
+C {lab_pin.sym} 20 5830 0 1 {name=lmp52d lab=XL}
+C {lab_pin.sym} 20 5800 0 1 {name=lmp52b lab=VCML}
+T {follower at twice the MP51 density, its drain drives the MP53 gate} 60 5720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 5800 0 0 {name=MN55 L=1 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 5770 0 1 {name=lmn55d lab=XL}
+C {lab_pin.sym} 980 5800 0 0 {name=lmn55g lab=VBN}
+C {lab_pin.sym} 1020 5830 0 1 {name=lmn55s lab=VSS}
+C {lab_pin.sym} 1020 5800 0 1 {name=lmn55b lab=VSS}
+T {eight VBN diode units, 24 uA for MP52 and RX} 1060 5720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 5800 0 0 {name=RX W=0.69 L=200 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 5770 0 1 {name=lrxp lab=VDD}
+C {lab_pin.sym} 2000 5830 0 1 {name=lrxm lab=XL}
+C {lab_pin.sym} 1980 5800 0 0 {name=lrxb lab=VSS}
+T {97 kohm across the MP53 gate, sets the XL pole and turns MP53 off in power-down} 2060 5720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 5800 0 0 {name=MP53 L=0.35 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 5770 0 1 {name=lmp53s lab=VDD}
+C {lab_pin.sym} 2980 5800 0 0 {name=lmp53g lab=XL}
+C {lab_pin.sym} 3020 5830 0 1 {name=lmp53d lab=VCML}
+C {lab_pin.sym} 3020 5800 0 1 {name=lmp53b lab=VDD}
+T {output device, standard threshold so XL stays below VCML and MP52 saturated} 3060 5720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 5800 0 0 {name=MP54 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 5770 0 1 {name=lmp54s lab=VDD}
+C {lab_pin.sym} 3980 5800 0 0 {name=lmp54g lab=PDN}
+C {lab_pin.sym} 4020 5830 0 1 {name=lmp54d lab=VCLG}
+C {lab_pin.sym} 4020 5800 0 1 {name=lmp54b lab=VDD}
+T {lifts VCLG in power-down, else MP52 conducts from XL into the grounded VCML} 4060 5720 0 0 0.2 0.2 {}
