@@ -246,11 +246,11 @@ C {lab_pin.sym} 9980 4000 0 0 {name=lmp22g lab=PDN}
 C {lab_pin.sym} 10020 4030 0 1 {name=lmp22c lab=SA}
 C {lab_pin.sym} 10020 4000 0 1 {name=lmp22b lab=VDD}
 T {precharges SA to VDD in power-down, keeps MP21 off and the chain quiet} 10060 3920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 5000 0 0 {name=RL W=0.69 L=114 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3000 5000 0 0 {name=RL W=0.69 L=140 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 4970 0 1 {name=lrlp lab=VCLR}
 C {lab_pin.sym} 3000 5030 0 1 {name=lrlm lab=NL}
 C {lab_pin.sym} 2980 5000 0 0 {name=lrlb lab=VSS}
-T {54 kohm, lifts VCLR 0.38 to 0.64 V over VBN at 9 uA} 3060 4920 0 0 0.2 0.2 {}
+T {67 kohm, lifts VCLR about 0.4 V over VBN at 6 uA} 3060 4920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 5000 0 0 {name=MN30 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 4970 0 1 {name=lmn30a lab=NL}
 C {lab_pin.sym} 3980 5000 0 0 {name=lmn30b lab=NL}
@@ -320,7 +320,7 @@ C {lab_pin.sym} 5020 6770 0 1 {name=lmn54d lab=PGC}
 C {lab_pin.sym} 4980 6800 0 0 {name=lmn54g lab=VBN}
 C {lab_pin.sym} 5020 6830 0 1 {name=lmn54s lab=NC52}
 C {lab_pin.sym} 5020 6800 0 1 {name=lmn54b lab=VSS}
-T {cascode of MN52 on VBN, low threshold so MN52 keeps 0.15 V at ss_cold} 5060 6720 0 0 0.2 0.2 {}
+T {cascode of MN52 on VBN, low threshold so MN52 keeps about 0.15 V} 5060 6720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 7000 6800 0 0 {name=MP44 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 7020 6770 0 1 {name=lmp44s lab=VDD}
 C {lab_pin.sym} 6980 6800 0 0 {name=lmp44g lab=PGR}
@@ -426,8 +426,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 5000 0 0 {name=MP51 L=0.5 W=2 nf=1 mult=
 C {lab_pin.sym} 1020 4970 0 1 {name=lmp51s lab=VCLR}
 C {lab_pin.sym} 980 5000 0 0 {name=lmp51g lab=VCLG}
 C {lab_pin.sym} 1020 5030 0 1 {name=lmp51d lab=VCLG}
-C {lab_pin.sym} 1020 5000 0 1 {name=lmp51b lab=VCLR}
-T {level shift to VCLG, well on its source as in MP52} 1060 4920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 5000 0 1 {name=lmp51b lab=VDD}
+T {level shift to VCLG, well on VDD as in MP52} 1060 4920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 5000 0 0 {name=MN50 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 4970 0 1 {name=lmn50d lab=VCLG}
 C {lab_pin.sym} 1980 5000 0 0 {name=lmn50g lab=VBN}
@@ -440,8 +440,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5800 0 0 {name=MP52 L=0.5 W=4 nf=1 mult=1 a
 C {lab_pin.sym} 20 5770 0 1 {name=lmp52s lab=VCML}
 C {lab_pin.sym} -20 5800 0 0 {name=lmp52g lab=VCLG}
 C {lab_pin.sym} 20 5830 0 1 {name=lmp52d lab=XL}
-C {lab_pin.sym} 20 5800 0 1 {name=lmp52b lab=VCML}
-T {follower at twice the MP51 density, its drain drives the MP53 gate} 60 5720 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 5800 0 1 {name=lmp52b lab=VDD}
+T {follower at twice the MP51 density, its drain drives the MP53 gate, well on VDD so its drain junction stays off in power-down} 60 5720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 5800 0 0 {name=MN55 L=1 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 5770 0 1 {name=lmn55d lab=XL}
 C {lab_pin.sym} 980 5800 0 0 {name=lmn55g lab=VBN}
