@@ -465,3 +465,9 @@ C {lab_pin.sym} 3980 5800 0 0 {name=lmp54g lab=PDN}
 C {lab_pin.sym} 4020 5830 0 1 {name=lmp54d lab=VCLG}
 C {lab_pin.sym} 4020 5800 0 1 {name=lmp54b lab=VDD}
 T {lifts VCLG in power-down, else MP52 conducts from XL into the grounded VCML} 4060 5720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 2800 0 0 {name=MN59 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 2770 0 1 {name=lmn59d lab=VDD}
+C {lab_pin.sym} 2980 2800 0 0 {name=lmn59g lab=VCML}
+C {lab_pin.sym} 3020 2830 0 1 {name=lmn59s lab=VCMI}
+C {lab_pin.sym} 3020 2800 0 1 {name=lmn59b lab=VSS}
+T {wake-up charger, lifts VCMI about 0.5 V below VCML at once and is off once the follower holds VCMI, which alone would take 0.5 us to charge C2} 3060 2720 0 0 0.2 0.2 {}
