@@ -143,7 +143,7 @@ T {0.25 pF, small because the tails already give 1 pF and VBN must settle fast} 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 7000 2000 0 0 {name=C2 model=cap_mim_m3_1 W=40 L=40 MF=4 spiceprefix=X}
 C {lab_pin.sym} 7000 1970 0 1 {name=l27a lab=VCMI}
 C {lab_pin.sym} 7000 2030 0 1 {name=l27b lab=VSS}
-T {12.8 pF on the follower output: a full-scale VFB step moves VCMI by about 7 mV, and its slow recovery then leaves VFB within 1 mV of its source at the end of P1} 7060 1920 0 0 0.2 0.2 {}
+T {12.8 pF on the follower output, holds VCMI when the 62 top plates join it at the rise of P1E} 7060 1920 0 0 0.2 0.2 {}
 T {BIASOK detector} 4000 2750 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 3000 0 0 {name=MP16 L=2 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4020 2970 0 1 {name=l34s lab=VDD}
