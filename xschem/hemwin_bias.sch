@@ -395,7 +395,7 @@ C {lab_pin.sym} 11000 1970 0 1 {name=lc4a lab=VCMG}
 C {lab_pin.sym} 11000 2030 0 1 {name=lc4b lab=VSS}
 T {0.2 pF, holds VCMG against the follower gate coupling} 11060 1920 0 0 0.2 0.2 {}
 T {VCMI follower} 0 2550 0 0 0.4 0.4 {}
-T {A pfet_01v8_lvt source follower copies VCMG plus its VSG onto VCMI, with its drain on VSS and its well on its source. MP47 runs at twice the follower density, so the two VSG differ by a ratio and not by a current. The follower current comes from a cascoded copy, so VCMI follows neither VDD nor the follower drain.} 0 2620 0 0 0.25 0.25 {}
+T {A pfet_01v8_lvt source follower copies VCMG plus its VSG onto VCMI, with its drain on VSS and its well on its source. The follower runs at four times the MP47 density, so VCMI sits a fixed share of an overdrive above VCMR, and both VSG follow the same copy current. The follower current comes from a cascoded copy, so VCMI follows neither VDD nor the follower drain.} 0 2620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2800 0 0 {name=MP49 L=2 W=36 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2770 0 1 {name=lmp49s lab=VDD}
 C {lab_pin.sym} -20 2800 0 0 {name=lmp49g lab=PGR}
@@ -413,7 +413,7 @@ C {lab_pin.sym} 2020 2770 0 1 {name=lmp48s lab=VCMI}
 C {lab_pin.sym} 1980 2800 0 0 {name=lmp48g lab=VCMG}
 C {lab_pin.sym} 2020 2830 0 1 {name=lmp48d lab=VSS}
 C {lab_pin.sym} 2020 2800 0 1 {name=lmp48b lab=VCMI}
-T {follower, eight MP47 units, sinks the array charge in both phases} 2060 2720 0 0 0.2 0.2 {}
+T {follower, twice the MP47 width at eight times its current, sinks the array charge in both phases} 2060 2720 0 0 0.2 0.2 {}
 T {VCML replica} 0 4750 0 0 0.4 0.4 {}
 T {VCLR is the VGS of three VBN diode units plus the RL drop, so it follows VBN and the latch input threshold. MP51 shifts it down to VCLG at the density of MP52.} 0 4820 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5000 0 0 {name=MP30 L=2 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
