@@ -1,7 +1,7 @@
 hemwin threshold: shared error of the two comparators either side of VFB, no mismatch
 
 * comparator pair around VFB, the upper pair for the last tap
-* The post script reads the cycles sampled from 140 to 260 ns, after the ladder's slowest
+* The post script reads the cycles sampled from 180 to 260 ns, after the ladder's slowest
 * mode has settled, and the run stops just after the last of them reaches LAT.
 .param pair_low={threshold_tap < 31 ? threshold_tap : 30}
 .csparam pair_low={pair_low}

@@ -28,7 +28,7 @@ LATCH_LEAD = 0.2e-9
 
 # The ladder's slowest mode is 60 to 70 ns, and the comparators start loading the taps at
 # the first P1E fall. Sampling instants before this time are not read.
-SETTLED = 130e-9
+SETTLED = 170e-9
 MIN_CYCLES = 3
 
 

@@ -15,7 +15,7 @@ SAMPLE = 21.3e-9
 LATCH = 40.9e-9
 
 
-def run(count=8, low=16, gain=0.87, errors=0.0, tap_offsets=(0.0, 0.0), pin=None, vbn=0.75):
+def run(count=9, low=16, gain=0.87, errors=0.0, tap_offsets=(0.0, 0.0), pin=None, vbn=0.75):
     """A threshold run: P1EB rises at 21.3 ns and LAT at 40.9 ns in every period.
 
     errors holds the shared threshold error of each sample in V (or one value for all),
@@ -77,11 +77,11 @@ def figures(capsys):
 
 
 def test_cycles_after_the_ladder_has_settled():
-    table = run(count=8)
+    table = run(count=9)
     cycles = threshold_post.readings(table, threshold_post.pair(table))
-    # P1EB rises at 141.3 to 301.3 ns, and the last LAT at 320.9 ns is past the run
+    # P1EB rises at 181.3 to 341.3 ns, and the last LAT at 360.9 ns is past the run
     assert len(cycles) == 4
-    assert cycles[0]["time"] == pytest.approx(141.3e-9 - 0.6e-9, abs=0.06e-9)
+    assert cycles[0]["time"] == pytest.approx(181.3e-9 - 0.6e-9, abs=0.06e-9)
 
 
 def test_known_gain_and_error(tmp_path, capsys):
@@ -110,9 +110,9 @@ def test_pin_off_centre_is_not_an_error():
 
 
 @pytest.mark.parametrize("errors, expected", [
-    ([0, 0, 0, 0, -0.0003, 0.0005, 0, 0], 0.0005),
-    ([0, 0, 0, 0, 0.0003, -0.0005, 0, 0], -0.0005),
-    ([0, 0, 0, 0, -0.0005, 0.0003, 0, 0], -0.0005),
+    ([0, 0, 0, 0, 0, -0.0003, 0.0005, 0, 0], 0.0005),
+    ([0, 0, 0, 0, 0, 0.0003, -0.0005, 0, 0], -0.0005),
+    ([0, 0, 0, 0, 0, -0.0005, 0.0003, 0, 0], -0.0005),
 ])
 def test_worst_cycle_in_either_order(errors, expected):
     table = run(errors=errors)
@@ -134,7 +134,7 @@ def test_last_tap_pair(tmp_path, capsys):
 
 
 def test_short_run_fails():
-    table = run(count=5)
+    table = run(count=6)
     with pytest.raises(PostError):
         threshold_post.readings(table, threshold_post.pair(table))
 
