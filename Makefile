@@ -12,7 +12,7 @@ space := $(empty) $(empty)
 CELLS := hemwin_ladder hemwin_comparator hemwin_clkgen hemwin_bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist logic logic-check test convert signoff clean ripple-sweep thresholds ladder-corners comparator-op phases crossings switches memory-mismatch probes
+.PHONY: all netlist logic logic-check test convert signoff clean ripple-sweep thresholds ladder-corners comparator-op phases crossings switches memory-mismatch probes decompose decompose-sweep
 
 all: netlist logic
 
@@ -126,6 +126,17 @@ probes: all
 	  echo "== probe_$$probe $$corner (schematic)"; \
 	  $(PYTHON) benches/probe_post.py $$probe --dir build/signoff/probe_$$probe/spec/probe_$$probe/$$corner || exit 1; \
 	done; done
+
+# comparators 16 and 17 around VFB under the supply square wave, at every corner
+decompose: all
+	@status=0; \
+	signoff sim $(CONFIG) decompose --corner $(subst $(space),$(comma),$(PROBE_CORNERS)) --schematic -j 2 \
+	  --out build/signoff/decompose || status=$$?; \
+	for corner in $(PROBE_CORNERS); do \
+	  echo "== decompose $$corner (schematic)"; \
+	  $(PYTHON) benches/decompose_post.py --dir build/signoff/decompose/spec/decompose/$$corner || exit 1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

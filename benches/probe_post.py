@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 import waveforms
-from waveforms import PostError, crossings
+from waveforms import PostError, sampling_instants
 
 TAPS = [1, 16, 31]
 REQUIRED = (["time", "v(vdd)", "v(p1e)", "v(p1eb)", "v(vfb)", "v(vfb_src)", "v(vcmi)", "v(vcml)", "v(vbn)"]
@@ -39,17 +39,9 @@ def readings(table):
     vdd = table["v(vdd)"]
     if np.min(vdd) < 1.0:
         raise PostError(f"VDD falls to {np.min(vdd):.3f} V")
-    falls = crossings(time, table["v(p1e)"] / vdd, 0.5, falling=True)
-    if len(falls) == 0:
-        raise PostError("P1E never falls")
-    starts = crossings(time, table["v(p1eb)"] / vdd, EDGE_START, falling=False)
     result = []
-    for fall in falls:
-        edges = starts[(starts <= fall) & (starts > fall - EDGE_WINDOW)]
-        if len(edges) == 0:
-            raise PostError(f"no rise of P1EB just before the P1E fall at {fall * 1e9:.1f} ns")
-        instant = edges[-1] - EDGE_LEAD
-
+    for instant in sampling_instants(time, vdd, table["v(p1e)"], table["v(p1eb)"], EDGE_LEAD,
+                                     start=EDGE_START, window=EDGE_WINDOW):
         def at(name):
             return float(np.interp(instant, time, table[name]))
 

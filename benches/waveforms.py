@@ -61,3 +61,21 @@ def window_mean(time, values, start, stop):
     points = np.concatenate(([start], time[inside], [stop]))
     samples = np.interp(points, time, values)
     return float(np.trapezoid(samples, points) / (stop - start))
+
+
+def sampling_instants(time, vdd, p1e, p1eb, lead, start=0.1, window=3e-9):
+    """For each P1E fall, the instant lead ahead of the start of the P1EB rise that opens it.
+
+    P1EB starts to rise where it passes start times the supply.
+    """
+    falls = crossings(time, p1e / vdd, 0.5, falling=True)
+    if len(falls) == 0:
+        raise PostError("P1E never falls")
+    starts = crossings(time, p1eb / vdd, start, falling=False)
+    instants = []
+    for fall in falls:
+        edges = starts[(starts <= fall) & (starts > fall - window)]
+        if len(edges) == 0:
+            raise PostError(f"no rise of P1EB just before the P1E fall at {fall * 1e9:.1f} ns")
+        instants.append(float(edges[-1] - lead))
+    return instants
