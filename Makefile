@@ -138,5 +138,19 @@ decompose: all
 	done; \
 	exit $$status
 
+# the same probe with the supply edge swept across the clock period, at typical
+DECOMPOSE_EDGES := $(shell seq -s, 0 4 36 | sed 's/[0-9]*/&e-9/g')
+
+decompose-sweep: all
+	@status=0; \
+	signoff sim $(CONFIG) decompose --corner tt --schematic --at ripple_edge=$(DECOMPOSE_EDGES) -j 2 \
+	  --out build/signoff/decompose_sweep || status=$$?; \
+	for edge in $(subst $(comma),$(space),$(DECOMPOSE_EDGES)); do \
+	  printf 'ripple_edge %-5s ' $$edge; \
+	  $(PYTHON) benches/decompose_post.py --brief \
+	    --dir build/signoff/decompose_sweep/spec/decompose/tt_ripple_edge_$$edge || exit 1; \
+	done; \
+	exit $$status
+
 clean:
 	rm -rf build

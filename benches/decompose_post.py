@@ -162,12 +162,19 @@ def summary(every, edges, static):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--brief", action="store_true", help="one line: the first supply edge and the worst shared errors")
     args = parser.parse_args(argv)
     try:
         table = read_table(Path(args.dir) / "decompose.txt")
         edges = supply_edges(table["time"], table["v(vdd)"])
         every = classify(readings(table), edges)
         static = statics(every)
+        if args.brief:
+            found = summary(every, edges, static)
+            print(f"edge at {edges[0][0] * 1e9:6.1f} ns, its sampling instant at {found['edge_to_sample_ns'][0]:+6.1f} ns:"
+                  f"  shared quiet {found['shared_quiet_mv'][0]:7.3f} mV  after rise {found['shared_rise_mv'][0]:7.3f} mV"
+                  f"  after fall {found['shared_fall_mv'][0]:7.3f} mV")
+            return 0
         print(f"reading {len(every)} sampling instants, {len(edges)} supply edges, "
               f"deviations against the sampling instant at {static['time'] * 1e9:.1f} ns")
         print_table(every, static)

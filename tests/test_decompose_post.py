@@ -228,3 +228,20 @@ def test_garbled_file_fails(tmp_path, capsys):
     shutil.copy(Path(__file__).parent / "cases" / "decompose_garbled.txt", tmp_path / "decompose.txt")
     assert decompose_post.main(["--dir", str(tmp_path)]) == 1
     assert figures(capsys) == {}
+
+
+def test_brief_prints_one_line(tmp_path, capsys):
+    table = run(shared={1: -0.0004, 4: -0.0015, 8: 0.0021})
+    assert decompose_post.main(["--brief", "--dir", str(write(table, tmp_path))]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 1
+    assert "edge at  140.0 ns" in lines[0]
+    assert "at   +0.2 ns" in lines[0]
+    assert "quiet  -0.400 mV" in lines[0]
+    assert "after rise  -1.500 mV" in lines[0]
+    assert "after fall   2.100 mV" in lines[0]
+
+
+def test_brief_fails_without_figures(tmp_path, capsys):
+    assert decompose_post.main(["--brief", "--dir", str(write(run(edges=()), tmp_path))]) == 1
+    assert capsys.readouterr().out == ""
