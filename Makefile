@@ -145,10 +145,11 @@ decompose-sweep: all
 	@status=0; \
 	signoff sim $(CONFIG) decompose --corner tt --schematic --at ripple_edge=$(DECOMPOSE_EDGES) -j 2 \
 	  --out build/signoff/decompose_sweep || status=$$?; \
-	for edge in $(subst $(comma),$(space),$(DECOMPOSE_EDGES)); do \
-	  printf 'ripple_edge %-5s ' $$edge; \
-	  $(PYTHON) benches/decompose_post.py --brief \
-	    --dir build/signoff/decompose_sweep/spec/decompose/tt_ripple_edge_$$edge || exit 1; \
+	runs=$$(ls -d build/signoff/decompose_sweep/spec/decompose/tt_ripple_edge_* | awk -F_edge_ '{ print $$2, $$0 }' | sort -g | cut -d' ' -f2); \
+	test $$(echo $$runs | wc -w) -eq $(words $(subst $(comma),$(space),$(DECOMPOSE_EDGES))) || { echo "decompose-sweep: runs missing"; exit 1; }; \
+	for run in $$runs; do \
+	  printf 'ripple_edge %-8s ' $${run##*_edge_}; \
+	  $(PYTHON) benches/decompose_post.py --brief --dir $$run || exit 1; \
 	done; \
 	exit $$status
 

@@ -28,6 +28,10 @@ LAT_LEAD = 0.1e-9
 # A supply edge is where VDD crosses the middle of its swing, which must exceed this.
 SUPPLY_SWING = 0.02
 
+# An edge whose middle comes before the sampling instant plus this belongs to that cycle, since
+# it crosses the release. A later edge falls in P2, where the tap and the pin move both plates alike.
+RELEASE = 2e-9
+
 
 def read_table(path):
     return waveforms.read_table(path, REQUIRED)
@@ -94,12 +98,9 @@ def readings(table):
 
 
 def classify(every, edges):
-    """Mark each reading quiet, before the first supply edge, or after the latest rise or fall.
-
-    An edge between the sampling instant and the decision belongs to that cycle.
-    """
+    """Mark each reading quiet, before the first supply edge, or after the latest rise or fall."""
     for reading in every:
-        earlier = [edge for edge in edges if edge[0] < reading["decision"]]
+        earlier = [edge for edge in edges if edge[0] < reading["time"] + RELEASE]
         if earlier:
             reading["edge"] = earlier[-1][1]
             reading["since_edge"] = reading["time"] - earlier[-1][0]
@@ -147,6 +148,9 @@ def summary(every, edges, static):
         if chosen is None:
             raise PostError(f"no sampling instant in the class '{kind}'")
         found[f"shared_{kind}_mv"] = (chosen["shared"] * 1e3, chosen["time"])
+    for kind in ("rise", "fall"):
+        first = [reading for reading in every if reading["edge"] == kind][0]
+        found[f"shared_first_{kind}_mv"] = (first["shared"] * 1e3, first["time"])
     later = [reading for reading in every if reading["edge"] != "quiet"]
     for tap in PAIR:
         chosen = max(later, key=lambda reading: abs(reading["taps"][tap] - static["taps"][tap]))
@@ -155,7 +159,9 @@ def summary(every, edges, static):
     found["vcmi_excursion_mv"] = ((chosen["vcmi"] - static["vcmi"]) * 1e3, chosen["time"])
     chosen = max(every, key=lambda reading: abs(reading["vfb"] - reading["vfb_src"]))
     found["pin_error_mv"] = ((chosen["vfb"] - chosen["vfb_src"]) * 1e3, chosen["time"])
-    found["edge_to_sample_ns"] = (later[0]["since_edge"] * 1e9, later[0]["time"])
+    first_edge = edges[0][0]
+    sampled = [reading["time"] for reading in every if reading["time"] <= first_edge]
+    found["edge_phase_ns"] = ((first_edge - sampled[-1]) * 1e9, first_edge)
     return found
 
 
@@ -171,9 +177,11 @@ def main(argv=None):
         static = statics(every)
         if args.brief:
             found = summary(every, edges, static)
-            print(f"edge at {edges[0][0] * 1e9:6.1f} ns, its sampling instant at {found['edge_to_sample_ns'][0]:+6.1f} ns:"
+            print(f"edge at {edges[0][0] * 1e9:6.1f} ns, {found['edge_phase_ns'][0]:4.1f} ns after a sampling instant:"
                   f"  shared quiet {found['shared_quiet_mv'][0]:7.3f} mV  after rise {found['shared_rise_mv'][0]:7.3f} mV"
-                  f"  after fall {found['shared_fall_mv'][0]:7.3f} mV")
+                  f"  after fall {found['shared_fall_mv'][0]:7.3f} mV"
+                  f"  first after rise {found['shared_first_rise_mv'][0]:7.3f} mV"
+                  f"  first after fall {found['shared_first_fall_mv'][0]:7.3f} mV")
             return 0
         print(f"reading {len(every)} sampling instants, {len(edges)} supply edges, "
               f"deviations against the sampling instant at {static['time'] * 1e9:.1f} ns")

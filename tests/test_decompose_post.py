@@ -136,12 +136,24 @@ def test_cycles_are_told_apart_by_the_latest_edge():
     assert every[8]["since_edge"] == pytest.approx(40.16e-9, abs=0.06e-9)
 
 
-def test_edge_between_sample_and_decision_belongs_to_the_cycle():
-    table = run(count=6, edges=((150e-9, 0.1),))
+def test_edge_in_p2_belongs_to_the_next_cycle():
+    table = run(count=10, edges=((150e-9, 0.1), (310e-9, -0.1)))
     every = decompose_post.classify(decompose_post.readings(table),
                                     decompose_post.supply_edges(table["time"], table["v(vdd)"]))
-    assert [reading["edge"] for reading in every] == ["quiet"] * 3 + ["rise"] * 3
-    assert every[3]["since_edge"] == pytest.approx(-9.84e-9, abs=0.06e-9)
+    assert [reading["edge"] for reading in every] == ["quiet"] * 4 + ["rise"] * 4 + ["fall"] * 2
+    assert every[4]["since_edge"] == pytest.approx(30.16e-9, abs=0.06e-9)
+    found = decompose_post.summary(every, decompose_post.supply_edges(table["time"], table["v(vdd)"]),
+                                   decompose_post.statics(every))
+    assert found["edge_phase_ns"][0] == pytest.approx(9.84, abs=0.06)
+
+
+def test_edge_across_the_release_belongs_to_its_cycle():
+    # the edge's middle 0.84 ns after the sampling instant, while P1E falls
+    table = run(count=10, edges=((141e-9, 0.1), (301e-9, -0.1)))
+    every = decompose_post.classify(decompose_post.readings(table),
+                                    decompose_post.supply_edges(table["time"], table["v(vdd)"]))
+    assert [reading["edge"] for reading in every] == ["quiet"] * 3 + ["rise"] * 4 + ["fall"] * 3
+    assert every[3]["since_edge"] == pytest.approx(-0.84e-9, abs=0.06e-9)
 
 
 def test_summary_names_each_class(tmp_path, capsys):
@@ -157,7 +169,9 @@ def test_summary_names_each_class(tmp_path, capsys):
     assert found["t17_deviation_mv"] == pytest.approx(0.6, abs=1e-3)
     assert found["vcmi_excursion_mv"] == pytest.approx(17.0, abs=1e-3)
     assert found["pin_error_mv"] == pytest.approx(1.3, abs=1e-3)
-    assert found["edge_to_sample_ns"] == pytest.approx(0.16, abs=0.06)
+    assert found["shared_first_rise_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert found["shared_first_fall_mv"] == pytest.approx(-1.0, abs=1e-3)
+    assert found["edge_phase_ns"] == pytest.approx(39.84, abs=0.06)
     assert found["half_difference_mv"] == pytest.approx(GAIN * 2.5, abs=1e-3)
 
 
@@ -236,10 +250,12 @@ def test_brief_prints_one_line(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 1
     assert "edge at  140.0 ns" in lines[0]
-    assert "at   +0.2 ns" in lines[0]
+    assert "39.8 ns after a sampling instant" in lines[0]
     assert "quiet  -0.400 mV" in lines[0]
     assert "after rise  -1.500 mV" in lines[0]
     assert "after fall   2.100 mV" in lines[0]
+    assert "first after rise   0.000 mV" in lines[0]
+    assert "first after fall   0.000 mV" in lines[0]
 
 
 def test_brief_fails_without_figures(tmp_path, capsys):
