@@ -28,6 +28,10 @@ LAT_LEAD = 0.1e-9
 # A supply edge is where VDD crosses the middle of its swing, which must exceed this.
 SUPPLY_SWING = 0.02
 
+# The first cycles after the operating point carry the switch charge it leaves out, so they are
+# printed but belong to no class.
+SETTLE = 80e-9
+
 # An edge whose middle comes before the sampling instant plus this belongs to that cycle, since
 # it crosses the release. A later edge falls in P2, where the tap and the pin move both plates alike.
 RELEASE = 2e-9
@@ -105,7 +109,7 @@ def classify(every, edges):
             reading["edge"] = earlier[-1][1]
             reading["since_edge"] = reading["time"] - earlier[-1][0]
         else:
-            reading["edge"] = "quiet"
+            reading["edge"] = "quiet" if reading["time"] >= SETTLE else "start"
             reading["since_edge"] = None
     return every
 
@@ -151,7 +155,7 @@ def summary(every, edges, static):
     for kind in ("rise", "fall"):
         first = [reading for reading in every if reading["edge"] == kind][0]
         found[f"shared_first_{kind}_mv"] = (first["shared"] * 1e3, first["time"])
-    later = [reading for reading in every if reading["edge"] != "quiet"]
+    later = [reading for reading in every if reading["edge"] in ("rise", "fall")]
     for tap in PAIR:
         chosen = max(later, key=lambda reading: abs(reading["taps"][tap] - static["taps"][tap]))
         found[f"t{tap}_deviation_mv"] = ((chosen["taps"][tap] - static["taps"][tap]) * 1e3, chosen["time"])

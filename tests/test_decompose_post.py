@@ -131,7 +131,7 @@ def test_cycles_are_told_apart_by_the_latest_edge():
     every = decompose_post.classify(decompose_post.readings(table),
                                     decompose_post.supply_edges(table["time"], table["v(vdd)"]))
     kinds = [reading["edge"] for reading in every]
-    assert kinds == ["quiet"] * 3 + ["rise"] * 4 + ["fall"] * 5
+    assert kinds == ["start"] * 2 + ["quiet"] + ["rise"] * 4 + ["fall"] * 5
     assert every[3]["since_edge"] == pytest.approx(0.16e-9, abs=0.06e-9)
     assert every[8]["since_edge"] == pytest.approx(40.16e-9, abs=0.06e-9)
 
@@ -140,7 +140,7 @@ def test_edge_in_p2_belongs_to_the_next_cycle():
     table = run(count=10, edges=((150e-9, 0.1), (310e-9, -0.1)))
     every = decompose_post.classify(decompose_post.readings(table),
                                     decompose_post.supply_edges(table["time"], table["v(vdd)"]))
-    assert [reading["edge"] for reading in every] == ["quiet"] * 4 + ["rise"] * 4 + ["fall"] * 2
+    assert [reading["edge"] for reading in every] == ["start"] * 2 + ["quiet"] * 2 + ["rise"] * 4 + ["fall"] * 2
     assert every[4]["since_edge"] == pytest.approx(30.16e-9, abs=0.06e-9)
     found = decompose_post.summary(every, decompose_post.supply_edges(table["time"], table["v(vdd)"]),
                                    decompose_post.statics(every))
@@ -152,7 +152,7 @@ def test_edge_across_the_release_belongs_to_its_cycle():
     table = run(count=10, edges=((141e-9, 0.1), (301e-9, -0.1)))
     every = decompose_post.classify(decompose_post.readings(table),
                                     decompose_post.supply_edges(table["time"], table["v(vdd)"]))
-    assert [reading["edge"] for reading in every] == ["quiet"] * 3 + ["rise"] * 4 + ["fall"] * 3
+    assert [reading["edge"] for reading in every] == ["start"] * 2 + ["quiet"] + ["rise"] * 4 + ["fall"] * 3
     assert every[3]["since_edge"] == pytest.approx(-0.84e-9, abs=0.06e-9)
 
 
@@ -177,13 +177,19 @@ def test_summary_names_each_class(tmp_path, capsys):
 
 @pytest.mark.parametrize("first, second", [(0.0009, -0.0012), (0.0012, -0.0009)])
 def test_worst_keeps_the_larger_in_either_order(first, second):
-    table = run(shared={0: first, 2: second, 4: second, 6: first})
+    table = run(count=16, edges=((220e-9, 0.1), (380e-9, -0.1)), shared={2: first, 4: second, 6: second, 8: first})
     every = decompose_post.classify(decompose_post.readings(table),
                                     decompose_post.supply_edges(table["time"], table["v(vdd)"]))
     larger = first if abs(first) > abs(second) else second
     for kind in ("quiet", "rise"):
         chosen = decompose_post.worst([reading for reading in every if reading["edge"] == kind])
         assert chosen["shared"] == pytest.approx(larger, abs=1e-7)
+
+
+def test_cycles_after_the_operating_point_belong_to_no_class(tmp_path, capsys):
+    table = run(shared={0: 0.004, 1: -0.003, 2: -0.0002})
+    assert decompose_post.main(["--dir", str(write(table, tmp_path))]) == 0
+    assert figures(capsys)["shared_quiet_mv"] == pytest.approx(-0.2, abs=1e-3)
 
 
 def test_deviations_are_against_the_last_quiet_cycle(tmp_path, capsys):
@@ -245,7 +251,7 @@ def test_garbled_file_fails(tmp_path, capsys):
 
 
 def test_brief_prints_one_line(tmp_path, capsys):
-    table = run(shared={1: -0.0004, 4: -0.0015, 8: 0.0021})
+    table = run(shared={1: 0.003, 2: -0.0004, 4: -0.0015, 8: 0.0021})
     assert decompose_post.main(["--brief", "--dir", str(write(table, tmp_path))]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 1
