@@ -28,8 +28,8 @@ LAT_LEAD = 0.1e-9
 # A supply edge is where VDD crosses the middle of its swing, which must exceed this.
 SUPPLY_SWING = 0.02
 
-# The first cycles after the operating point carry the switch charge it leaves out, so they are
-# printed but belong to no class.
+# The first two cycles after the operating point are still settling, so they are printed but
+# belong to no class.
 SETTLE = 80e-9
 
 # An edge whose middle comes before the sampling instant plus this belongs to that cycle, since
@@ -125,7 +125,7 @@ def statics(every):
     """The last quiet reading, which the deviations are taken against."""
     quiet = [reading for reading in every if reading["edge"] == "quiet"]
     if not quiet:
-        raise PostError("no sampling instant before the first supply edge")
+        raise PostError("no quiet sampling instant between the settling cycles and the first supply edge")
     return quiet[-1]
 
 
@@ -179,8 +179,8 @@ def main(argv=None):
         edges = supply_edges(table["time"], table["v(vdd)"])
         every = classify(readings(table), edges)
         static = statics(every)
+        found = summary(every, edges, static)
         if args.brief:
-            found = summary(every, edges, static)
             print(f"edge at {edges[0][0] * 1e9:6.1f} ns, {found['edge_phase_ns'][0]:4.1f} ns after a sampling instant:"
                   f"  shared quiet {found['shared_quiet_mv'][0]:7.3f} mV  after rise {found['shared_rise_mv'][0]:7.3f} mV"
                   f"  after fall {found['shared_fall_mv'][0]:7.3f} mV"
@@ -190,7 +190,6 @@ def main(argv=None):
         print(f"reading {len(every)} sampling instants, {len(edges)} supply edges, "
               f"deviations against the sampling instant at {static['time'] * 1e9:.1f} ns")
         print_table(every, static)
-        found = summary(every, edges, static)
         print(f"worst shared error: quiet {found['shared_quiet_mv'][0]:.3f} mV at {found['shared_quiet_mv'][1] * 1e9:.1f} ns, "
               f"after rising edges {found['shared_rise_mv'][0]:.3f} mV at {found['shared_rise_mv'][1] * 1e9:.1f} ns, "
               f"after falling edges {found['shared_fall_mv'][0]:.3f} mV at {found['shared_fall_mv'][1] * 1e9:.1f} ns")
