@@ -224,30 +224,30 @@ def test_missing_strobe_fails():
 
 def test_still_supply_fails(tmp_path, capsys):
     assert decompose_post.main(["--dir", str(write(run(edges=()), tmp_path))]) == 1
-    assert figures(capsys) == {}
+    assert capsys.readouterr().out == ""
 
 
 def test_no_quiet_cycle_fails(tmp_path, capsys):
     assert decompose_post.main(["--dir", str(write(run(edges=((10e-9, 0.1),)), tmp_path))]) == 1
-    assert figures(capsys) == {}
+    assert capsys.readouterr().out == ""
 
 
 def test_missing_column_fails(tmp_path, capsys):
     table = run(count=6)
     del table["v(xarray.xcmp17.inm)"]
     assert decompose_post.main(["--dir", str(write(table, tmp_path))]) == 1
-    assert figures(capsys) == {}
+    assert capsys.readouterr().out == ""
 
 
 def test_missing_file_fails(tmp_path, capsys):
     assert decompose_post.main(["--dir", str(tmp_path)]) == 1
-    assert figures(capsys) == {}
+    assert capsys.readouterr().out == ""
 
 
 def test_garbled_file_fails(tmp_path, capsys):
     shutil.copy(Path(__file__).parent / "cases" / "decompose_garbled.txt", tmp_path / "decompose.txt")
     assert decompose_post.main(["--dir", str(tmp_path)]) == 1
-    assert figures(capsys) == {}
+    assert capsys.readouterr().out == ""
 
 
 def test_brief_prints_one_line(tmp_path, capsys):
