@@ -82,19 +82,28 @@ def readings(table):
         if half_difference <= 0:
             raise PostError(f"comparator {high} reads below comparator {low} at {instant * 1e9:.1f} ns")
         half_spacing = (taps[high] - taps[low]) / 2
+        vfb = at("v(vfb)")
         vfb_src = at("v(vfb_src)")
         centre = (IDEAL_TAP[low] + IDEAL_TAP[high]) / 2 - vfb_src
+        shared = (plates[low] + plates[high]) / 2 / half_difference * half_spacing - centre
+
+        # take out the taps' mean error and the pin's, which leaves VCMI, the release and the
+        # comparators' common offset
+        tap_error = sum(taps[tap] - IDEAL_TAP[tap] for tap in PAIR) / len(PAIR)
+        own = shared - tap_error + (vfb - vfb_src)
+
         result.append({
             "time": instant,
             "decision": float(decision),
             "vdd": at("v(vdd)"),
-            "vfb": at("v(vfb)"),
+            "vfb": vfb,
             "vfb_src": vfb_src,
             "vcmi": at("v(vcmi)"),
             "taps": taps,
             "plates": plates,
             "half_difference": half_difference,
-            "shared": (plates[low] + plates[high]) / 2 / half_difference * half_spacing - centre,
+            "shared": shared,
+            "own": own,
         })
     if not result:
         raise PostError("no sampling instant with a decision after it")
@@ -131,7 +140,7 @@ def statics(every):
 
 def print_table(every, static):
     print("  time_ns  vdd_v   pin_mv   vcmi_v   vcmi_dev_mv" + "".join(f"  t{tap}_mv  t{tap}_dev_mv" for tap in PAIR)
-          + "  shared_mv  half_diff_mv  edge  since_ns")
+          + "  shared_mv  own_mv  half_diff_mv  edge  since_ns")
     for reading in every:
         line = (f"  {reading['time'] * 1e9:7.1f}  {reading['vdd']:.4f}"
                 f"  {(reading['vfb'] - reading['vfb_src']) * 1e3:7.3f}  {reading['vcmi']:.5f}"
@@ -140,7 +149,8 @@ def print_table(every, static):
             line += (f"  {(reading['taps'][tap] - IDEAL_TAP[tap]) * 1e3:7.3f}"
                      f"  {(reading['taps'][tap] - static['taps'][tap]) * 1e3:11.3f}")
         since = "" if reading["since_edge"] is None else f"{reading['since_edge'] * 1e9:8.1f}"
-        line += f"  {reading['shared'] * 1e3:9.3f}  {reading['half_difference'] * 1e3:12.3f}  {reading['edge']:>5}  {since}"
+        line += (f"  {reading['shared'] * 1e3:9.3f}  {reading['own'] * 1e3:6.3f}"
+                 f"  {reading['half_difference'] * 1e3:12.3f}  {reading['edge']:>5}  {since}")
         print(line)
 
 
@@ -152,6 +162,8 @@ def summary(every, edges, static):
         if chosen is None:
             raise PostError(f"no sampling instant in the class '{kind}'")
         found[f"shared_{kind}_mv"] = (chosen["shared"] * 1e3, chosen["time"])
+        chosen = worst([reading for reading in every if reading["edge"] == kind], key="own")
+        found[f"own_{kind}_mv"] = (chosen["own"] * 1e3, chosen["time"])
     for kind in ("rise", "fall"):
         first = [reading for reading in every if reading["edge"] == kind][0]
         found[f"shared_first_{kind}_mv"] = (first["shared"] * 1e3, first["time"])

@@ -119,6 +119,15 @@ def test_tap_and_pin_errors_are_shared():
     assert every[1]["half_difference"] == pytest.approx(GAIN * 0.0025, abs=1e-8)
 
 
+def test_own_error_leaves_out_the_taps_and_the_pin():
+    # period 1: taps 1 mV low and the pin 0.4 mV high, with 0.3 mV of the comparators' own on top
+    every = decompose_post.readings(run(count=4, shared={1: 0.0003}, taps={(1, 16): -0.001, (1, 17): -0.001},
+                                        pin={1: 0.0004}))
+    assert every[1]["shared"] == pytest.approx(-0.0011, abs=1e-7)
+    assert every[1]["own"] == pytest.approx(0.0003, abs=1e-7)
+    assert every[2]["own"] == pytest.approx(0.0, abs=1e-7)
+
+
 def test_gain_comes_from_the_tap_spacing_at_the_instant():
     # tap 17 1 mV high: comparator 17 alone moves, so the pair shares half of it
     every = decompose_post.readings(run(count=4, taps={(2, 17): 0.001}))
@@ -163,7 +172,9 @@ def test_summary_names_each_class(tmp_path, capsys):
     assert decompose_post.main(["--dir", str(write(table, tmp_path))]) == 0
     found = figures(capsys)
     assert found["shared_quiet_mv"] == pytest.approx(-0.4, abs=1e-3)
+    assert found["own_quiet_mv"] == pytest.approx(-0.4, abs=1e-3)
     assert found["shared_rise_mv"] == pytest.approx(-1.5, abs=1e-3)
+    assert found["own_fall_mv"] == pytest.approx(2.1, abs=1e-3)
     assert found["shared_fall_mv"] == pytest.approx(2.1, abs=1e-3)
     assert found["t16_deviation_mv"] == pytest.approx(-2.0, abs=1e-3)
     assert found["t17_deviation_mv"] == pytest.approx(0.6, abs=1e-3)

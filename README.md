@@ -86,7 +86,7 @@ Some runs are too long or too narrow for CI. Their results are recorded in `doc/
 | target | run |
 |---|---|
 | `make probes` | VCMI and Vtap - VFB at taps 1, 16 and 31 at every sampling instant, under the supply square wave and after a 155 mV jump, at every corner |
-| `make decompose` | at every corner, comparators 16 and 17 with VFB between their taps under the supply square wave: at each sampling instant VDD, the pin's error, VCMI, both taps, and the error the two comparators share, split from their gain |
+| `make decompose` | at every corner, comparators 16 and 17 with VFB between their taps under the supply square wave: at each sampling instant VDD, the pin's error, VCMI, both taps, the error the two comparators share, split from their gain, and what is left of it once the taps and the pin are taken out |
 | `make decompose-sweep` | the same probe at tt with the supply edge at ten phases of the clock period, one line of worst shared errors each |
 | `make memory-mismatch` | the comparator memory bench over 30 fixed-seed mismatch samples at tt |
 | `make switches` | input switch resistance at 0.72 V and 0.88 V at ss_cold and tt |
