@@ -12,7 +12,7 @@ space := $(empty) $(empty)
 CELLS := hemwin_ladder hemwin_comparator hemwin_clkgen hemwin_bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist logic logic-check test convert signoff clean ripple-sweep thresholds ladder-corners comparator-op phases crossings switches memory-mismatch probes
+.PHONY: all netlist logic logic-check test convert signoff clean ripple-sweep thresholds ladder-corners comparator-op phases crossings switches memory-mismatch probes decompose decompose-sweep
 
 all: netlist logic
 
@@ -126,6 +126,32 @@ probes: all
 	  echo "== probe_$$probe $$corner (schematic)"; \
 	  $(PYTHON) benches/probe_post.py $$probe --dir build/signoff/probe_$$probe/spec/probe_$$probe/$$corner || exit 1; \
 	done; done
+
+# comparators 16 and 17 around VFB under the supply square wave, at every corner
+decompose: all
+	@status=0; \
+	signoff sim $(CONFIG) decompose --corner $(subst $(space),$(comma),$(PROBE_CORNERS)) --schematic -j 2 \
+	  --out build/signoff/decompose || status=$$?; \
+	for corner in $(PROBE_CORNERS); do \
+	  echo "== decompose $$corner (schematic)"; \
+	  $(PYTHON) benches/decompose_post.py --dir build/signoff/decompose/spec/decompose/$$corner || exit 1; \
+	done; \
+	exit $$status
+
+# the same probe with the supply edge swept across the clock period, at typical
+DECOMPOSE_EDGES := $(shell seq -s, 0 4 36 | sed 's/[0-9]*/&e-9/g')
+
+decompose-sweep: all
+	@status=0; \
+	signoff sim $(CONFIG) decompose --corner tt --schematic --at ripple_edge=$(DECOMPOSE_EDGES) -j 2 \
+	  --out build/signoff/decompose_sweep || status=$$?; \
+	runs=$$(ls -d build/signoff/decompose_sweep/spec/decompose/tt_ripple_edge_* | awk -F_edge_ '{ print $$2, $$0 }' | sort -g | cut -d' ' -f2); \
+	test $$(echo $$runs | wc -w) -eq $(words $(subst $(comma),$(space),$(DECOMPOSE_EDGES))) || { echo "decompose-sweep: runs missing"; exit 1; }; \
+	for run in $$runs; do \
+	  printf 'ripple_edge %-8s ' $${run##*_edge_}; \
+	  $(PYTHON) benches/decompose_post.py --brief --dir $$run || exit 1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
