@@ -32,17 +32,21 @@ foreach level 0.72 0.88
   let g_vfb = @m.xdut.xmns1.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xmps1.msky130_fd_pr__pfet_01v8_lvt[gds]
   let g_tap = @m.xdut.xmns2.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xmps2.msky130_fd_pr__pfet_01v8_lvt[gds]
   let g_reset = @m.xdut.xmnz1.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xmpz1.msky130_fd_pr__pfet_01v8_lvt[gds]
+  let g_replica = @m.xdut.xmnr1.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xmpr1.msky130_fd_pr__pfet_01v8_lvt[gds]
   let r_vfb = 1e-3 / g_vfb
   let r_tap = 1e-3 / g_tap
   let r_reset = 1e-3 / g_reset
+  let r_replica = 1e-3 / g_replica
   let mv = $level * 1000
-  echo "switch at $&mv mV: VFB gate $&r_vfb kohm, tap gate $&r_tap kohm"
+  echo "switch at $&mv mV: VFB gate $&r_vfb kohm, tap gate $&r_tap kohm, replica P1 gate $&r_replica kohm"
   if $level = 0.72
     echo "r_vfb_720_kohm = $&r_vfb"
     echo "r_tap_720_kohm = $&r_tap"
+    echo "r_replica_720_kohm = $&r_replica"
   else
     echo "r_vfb_880_kohm = $&r_vfb"
     echo "r_tap_880_kohm = $&r_tap"
+    echo "r_replica_880_kohm = $&r_replica"
   end
 end
 echo "r_reset_kohm = $&r_reset"
