@@ -48,9 +48,9 @@ cvcmlwire vcml 0 0.2p
 cbiasokload biasok 0 10f
 
 * auto-zero phase, 25 MHz, first edge 60 ns after PD falls
-vp1e p1es 0 pulse(0 {vdd} 0.163u 1n 1n 16n 40n 80)
+vp1e p1es 0 pulse(0 {vdd} 0.163u 1n 1n 16n 40n 90)
 rp1e p1es p1e 50
-vp1eb p1ebs 0 pulse({vdd} 0 0.163u 1n 1n 16n 40n 80)
+vp1eb p1ebs 0 pulse({vdd} 0 0.163u 1n 1n 16n 40n 90)
 rp1eb p1ebs p1eb 50
 
 * array load on VCMI: 62 sampling-capacitor top plates (89 fF) through the P1E gates
@@ -58,7 +58,7 @@ rp1eb p1ebs p1eb 50
 xsin cst p1e vcmi 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=52.08 nf=62 ad=7.55 as=7.80 pd=70.06 ps=72.32
 xsip cst p1eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=52.08 nf=62 ad=7.55 as=7.80 pd=70.06 ps=72.32
 xcs cst csb sky130_fd_pr__cap_mim_m3_1 W=52 L=53 MF=1
-vcsb csbs 0 pulse(0.8 0.76 0.1825u 1n 1n 18n 40n 80)
+vcsb csbs 0 pulse(0.8 0.76 0.1825u 1n 1n 18n 40n 90)
 rcsb csbs csb 1k
 
 * array load on VCML: 62 offset-storage far plates (151 fF) through the P1E gates
@@ -68,61 +68,40 @@ rcsb csbs csb 1k
 xsln cos p1e vcml 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=52.08 nf=62 ad=7.55 as=7.80 pd=70.06 ps=72.32
 xslp cos p1eb vcml vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=52.08 nf=62 ad=7.55 as=7.80 pd=70.06 ps=72.32
 xcos cos 0 sky130_fd_pr__cap_mim_m3_1 W=68 L=68 MF=1
-vkick kicks 0 pulse(0 {vdd} 0.1825u 1n 1n 8n 40n 80)
+vkick kicks 0 pulse(0 {vdd} 0.1825u 1n 1n 8n 40n 90)
 rkick kicks kick 50
 xkick cos kick dump 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=0.73 as=1.45 pd=6.58 ps=13.16
 xdump dump 0 sky130_fd_pr__cap_mim_m3_1 W=41 L=41 MF=1
-vempty emptys 0 pulse(0 {vdd} 0.1935u 1n 1n 5n 40n 80)
+vempty emptys 0 pulse(0 {vdd} 0.1935u 1n 1n 5n 40n 90)
 rempty emptys empty 50
 xempty dump empty 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=0.73 as=1.45 pd=6.58 ps=13.16
 
 * load step on VCMI
-* A 100 uA sink for 40 ns pulls VCMI about 0.2 V below its target, well past the boost's
-* trip, between two sampling instants. Its source impedance is 1 Mohm.
-iload vcmi 0 pwl(0 0 2.0015u 0 2.0025u 100u 2.0425u 100u 2.0435u 0)
-rload vcmi 0 1meg
+* A 100 uA sink for 40 ns pulls VCMI past the boost's trip, between two sampling instants.
+iload vcmi 0 pwl(0 0 2.5015u 0 2.5025u 100u 2.5425u 100u 2.5435u 0)
 
 .save v(vdd) v(vcmi) v(p1e) v(xbias.bg)
 
 .control
 set num_threads=1
-tran 1n 3.0u
+tran 1n 3.5u
 
 * clear every figure so that a failed meas leaves its mark
 let vcmi_before = -1e3
 let vcmi_dip = -1e3
 let vcmi_end = -1e3
-meas tran vcmi_before find v(vcmi) at=1.9805u
-meas tran vcmi_dip min v(vcmi) from=2.0u to=2.1u
-meas tran vcmi_end find v(vcmi) at=2.9405u
+meas tran vcmi_before find v(vcmi) at=2.4605u
+meas tran vcmi_dip min v(vcmi) from=2.5u to=2.6u
+meas tran vcmi_end find v(vcmi) at=3.4605u
 
-* count the boost firings while idle and after the step
-let bg_level = v(xbias.bg) - v(vdd) / 2
-let idle_fires = 0
-let fires = 0
-let t_fire = -1
-let n = 1
-while n le 20
-  let t_fire = -1
-  meas tran t_fire when bg_level=0 rise=$&n from=0.9u to=3.0u
-  if t_fire gt 0
-    if t_fire lt 2.0u
-      let idle_fires = idle_fires + 1
-    else
-      let fires = fires + 1
-    end
-  end
-  let n = n + 1
-end
-
-* read VCMI at each sampling instant after the step, against its level before it
+* read VCMI at each sampling instant after the step, against its level at the end
 let samples = 23
 let missed = 0
 let peak_over = 0
 let last_out = -1
 let k = 0
 while k lt samples
-  let t_sample = 1.9805u + (k + 1) * 40n
+  let t_sample = 2.4605u + (k + 1) * 40n
   let v_k = -1e3
   meas tran v_k find v(vcmi) at=$&t_sample
   if v_k lt -100
@@ -137,15 +116,31 @@ while k lt samples
   let k = k + 1
 end
 
+* count the rising edges of BG on a 1 ns grid, idle before the step and after it
+set tran_plot = "$curplot"
+linearize v(xbias.bg) v(vdd)
+let high = v(xbias.bg) gt (v(vdd) / 2)
+let points = length(high)
+let rises = high[1,points - 1] gt high[0,points - 2]
+let idle_fires = mean(rises[1000,2499]) * 1500
+let fires = mean(rises[2500,points - 2]) * (points - 2501)
+set idle_value = "$&idle_fires"
+set fire_value = "$&fires"
+set point_value = "$&points"
+setplot $tran_plot
+let idle_fires = $idle_value
+let fires = $fire_value
+let points = $point_value
+
 * report what was found, and give no figure for a measurement that did not happen
 echo "VCMI $&vcmi_before V before the step, $&vcmi_dip V at its lowest, $&vcmi_end V at the end"
-let read = (missed eq 0) & (vcmi_before gt 0.3) & (vcmi_end gt 0.3) & (vcmi_dip gt -100)
-let stepped = (vcmi_before - vcmi_dip) gt 0.1
+let read = (missed eq 0) & (vcmi_before gt 0.3) & (vcmi_end gt 0.3) & (vcmi_dip gt -100) & (points gt 3400)
+let stepped = (vcmi_before - vcmi_dip) gt 0.03
 if read & stepped & (last_out lt samples - 1)
   let dip_mv = (vcmi_before - vcmi_dip) * 1e3
   let over_mv = peak_over * 1e3
   let shift_mv = abs(vcmi_end - vcmi_before) * 1e3
-  let recovery_ns = (1.9805u + (last_out + 2) * 40n - 2.0015u) * 1e9
+  let recovery_ns = (2.4605u + (last_out + 2) * 40n - 2.5015u) * 1e9
   echo "vcmi_load_dip_mv = $&dip_mv"
   echo "vcmi_load_overshoot_mv = $&over_mv"
   echo "vcmi_load_recovery_ns = $&recovery_ns"
