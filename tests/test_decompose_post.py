@@ -6,6 +6,7 @@ import pytest
 
 import decompose_post
 from waveforms import PostError
+from tables import printed_figures, write_table
 
 VDD = 1.7
 PERIOD = 40e-9
@@ -74,22 +75,11 @@ def run(count=12, shared=None, edges=((140e-9, 0.1), (300e-9, -0.1)), taps=None,
 
 
 def write(table, folder):
-    names = list(table)
-    rows = np.column_stack([table[name] for name in names])
-    with (folder / "decompose.txt").open("w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    return folder
+    return write_table(table, folder, "decompose.txt")
 
 
 def figures(capsys):
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name.strip()] = float(value)
-    return found
+    return printed_figures(capsys)
 
 
 def test_reads_the_pin_before_the_release_and_the_plates_before_lat():

@@ -6,6 +6,7 @@ import pytest
 
 import probe_post
 from waveforms import PostError
+from tables import printed_figures, write_table
 
 VDD = 1.8
 PERIOD = 40e-9
@@ -50,24 +51,11 @@ def run(count=12, supply_edge=None, jumps=(), tap_offsets=None, vbn=0.75):
 
 
 def write(table, folder):
-    names = list(table)
-    rows = np.column_stack([table[name] for name in names])
-    path = folder / "probe.txt"
-    with path.open("w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    return folder
+    return write_table(table, folder, "probe.txt")
 
 
 def figures(capsys):
-    out = capsys.readouterr().out
-    found = {}
-    for line in out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name.strip()] = float(value)
-    return found
+    return printed_figures(capsys)
 
 
 def test_readings_at_each_sampling_instant():

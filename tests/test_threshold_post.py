@@ -6,6 +6,7 @@ import pytest
 
 import threshold_post
 from waveforms import PostError
+from tables import printed_figures, write_table
 
 VDD = 1.8
 PERIOD = 40e-9
@@ -58,22 +59,11 @@ def run(count=9, low=16, gain=0.87, errors=0.0, tap_offsets=(0.0, 0.0), pin=None
 
 
 def write(table, folder):
-    names = list(table)
-    rows = np.column_stack([table[name] for name in names])
-    with (folder / "threshold.txt").open("w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    return folder
+    return write_table(table, folder, "threshold.txt")
 
 
 def figures(capsys):
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name.strip()] = float(value)
-    return found
+    return printed_figures(capsys)
 
 
 def test_cycles_after_the_ladder_has_settled():
