@@ -12,7 +12,7 @@ space := $(empty) $(empty)
 CELLS := hemwin_ladder hemwin_comparator hemwin_clkgen hemwin_bias
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all netlist logic logic-check test convert signoff clean ripple-sweep thresholds ladder-corners comparator-op phases crossings switches memory-mismatch probes decompose decompose-sweep
+.PHONY: all netlist logic logic-check test convert signoff clean ripple-sweep thresholds ladder-corners comparator-op phases crossings switches memory-mismatch probes decompose decompose-sweep vcmi-load
 
 all: netlist logic
 
@@ -111,6 +111,10 @@ crossings: all
 # input switch resistance at the slow cold corner, 1.62 V
 switches: all
 	signoff sim $(CONFIG) switch --corner ss_cold,tt --schematic -j 2 --out build/signoff/switch
+
+# VCMI under a 100 uA, 40 ns load step with the array's phase loads, at every corner
+vcmi-load: all
+	signoff sim $(CONFIG) vcmi_load --corner tt,ss_hot,ss_cold,ff_cold --schematic -j 2 --out build/signoff/vcmi_load
 
 # comparator memory over 30 fixed-seed mismatch samples at typical
 memory-mismatch: all

@@ -17,6 +17,20 @@ P2 ended only 1.45 ns after LAT rose at ff_cold
    L = 1.15 um, which gives 1.67 ns at ff_cold and 3.40 ns at ss_cold (scratch deck, 0.5 pF on every
    phase line).
 
+The ff_cold decks took twice the analysis time of the tt decks
+   At ff and -40 C the kit's nfet_01v8 model for a finger of 7 um or more at L = 0.15 um needs far more
+   Newton iterations than the other widths. A 100 ns cut of the analog blocks without the logic (the tap
+   probe fixture at ff_cold, scratch deck) took 4509 transient iterations against 1932 at ff and 27 C.
+   Drawing the clock generator's nfets at L = 0.18 um brought it to 2351, and the same change in the
+   comparator did nothing, so it is the nine 16 um line drivers and the 8 um PDB driver, each drawn in two
+   8 um fingers or one. They are now drawn in 2 um fingers (nf = 8 and 4), as they would be laid out, which
+   gave 2957 iterations and leaves the drive as it was: every phase edge of the phases bench moved by at
+   most 12 ps at the four corners (signoff sim phases, schematic, 2026-12-26). The convert deck at ff_cold
+   then took 1289 s of analysis against 2052 to 2566 s in the last three CI runs, and read 25 wrong codes
+   against 22 (signoff sim convert --corner ff_cold, schematic, 2026-12-26, with other runs sharing the
+   machine). The ff_cold codes already sit about half an LSB off (the comparator, below), so a few of them
+   move with any small change, and the threshold row is where that shift is followed.
+
 Bias
 ----
 
@@ -175,6 +189,60 @@ Taps 3 to 6 mV off their static value after a jump and under the supply edge
    error rose to 10.45 mV and the ripple error fell to 2.90 mV at tt. The jump residue is therefore
    the taps' own recovery through the ladder's slowest mode from the charge the comparators draw, which
    follows VFB, and the bias block is left as it was.
+
+VCMI followed the supply by 17 mV per 100 mV, from 3.3 V native followers
+   The first VCMI and VCML drivers were nfet_03v3_nvt followers, outside the specification's 1.8 V
+   devices, and VCMI moved with VDD and drifted back over about 50 ns, which pumped every tap at each P1E
+   rise (review H1). Both drivers are now built from 1.8 V devices. VCMI comes from a pfet_01v8_lvt
+   source follower whose gate is referred to VSS: the replica of one input device over a tail stand-in
+   gives VCMR, a pfet_01v8_lvt diode shifts it down to VCMG, and the follower, at four times that diode's
+   density, shifts it back up, fed by a cascoded copy of a pfet_01v8_lvt mirror whose gates carry
+   capacitors to VDD. VCML comes from a flipped follower, because an nfet follower cannot reach it from a
+   gate below VDD at ss_cold and the latch strobe needs a driver that sources. The new vcmi_step bench
+   (the analog blocks awake, a 100 mV supply step) read a settled shift of 17.88 mV and a peak of 20.06 mV
+   with the old drivers at tt, and 2.26 mV and 4.55 mV with the new ones (signoff sim vcmi_step,
+   schematic, 2026-12-26). Every current of the bias comes from the constant-gm core, whose current
+   moves 0.9 % per 100 mV, and the replica and the follower pair turn that into 2.0 to 2.7 mV per 100 mV,
+   so the rows (1 mV settled, 2 mV peak, 0.2 mV one period later) are not met. Attempts, each as VCMI
+   per 100 mV of supply at DC on scratch decks:
+
+   - pfet_01v8 copies with cascodes and the old resistor stand-in for the tail: 4.8 mV at tt, and at
+     ss_cold the mirror gave 8 uA for 12 uA, which led to the lvt mirror.
+   - The lvt mirror with a follower of VBN as tail stand-in and the follower pair at equal density:
+     1.8 to 2.0 mV, but VCMI at 0.84 to 0.90 V, too low for the tail.
+   - The level-shift diode's sink from an uncascaded copy, to cancel the supply term: 0.9 to 1.05 mV at
+     L = 1 um, but -1.9 to -0.25 mV at L = 0.5 um, too fragile to keep.
+   - A 64 um follower and a wider mirror cascode: 1.5 to 1.9 mV, with VCMI at 0.95 to 1.0 V, too low.
+
+   Five faults were met on the way. The step first fell on the sampling instant, so the bench's step
+   starts 4 ns after the clock edge. ngspice refuses ``50p`` inside ``let``, and after ``linearize`` the
+   transient's vectors are out of reach, so the bench passes values through ``set`` variables. An lvt
+   output device left the VCML loop's follower 0.07 V of VDS, so the output device is standard threshold.
+   A 146 kohm resistor across the output gate took more than its sink and left VCML following VDD one
+   for one, so the sink is 24 uA with 97 kohm. With the follower's well on the grounded VCML the drain
+   junction conducted from the loop node in power-down (55 uA), so those wells are on VDD and a switch
+   lifts the follower gate in power-down.
+
+VCMI took 1.2 to 1.7 us to settle after PD fell with the pfet follower
+   The follower sources only its 27 uA copy into 12.8 pF, and VCMG itself is valid only once the PGR
+   mirror is up, 320 ns after PD falls at tt and 480 to 520 ns at ss_cold. The wakeup bench at ss_cold then
+   read 1190 ns to the first VALID code within 1 LSB against 711.6 ns before, and 14 wrong codes of 14
+   (signoff sim wakeup --corner ss_cold,tt, schematic, 2026-12-26). An nfet charger with its gate on VCML
+   did nothing, because VCML is low until PGR is up too and the charger's body effect leaves it 0.6 V
+   short. A boost now lifts VCMI while it is more than about 20 mV below its target. A slice of the
+   follower with its own one-unit sink trips it: while the slice is short of its unit, a pfet of 20 times
+   a diode fed from two VBN units pulls VCMI up (about 80 uA at tt and 54 uA at ss_cold), and it switches
+   itself off near the target. The wakeup bench reads 551, 670, 711.6 and 510.9 ns at tt, ss_hot, ss_cold
+   and ff_cold, with 0, 3, 1 and 19 wrong codes after VALID (0, 2, 0 and 19 before the new bias), VCMI
+   settles within 2 mV in 600 to 920 ns on the startup bench, and a 100 uA, 40 ns sink on VCMI fires the
+   boost once, with 10 to 17 mV of overshoot, and never in 1.5 us of idle clocked running (signoff sim
+   wakeup, startup and vcmi_load at four corners, schematic, 2026-12-26). The variants met on the way:
+   a boost nfet with its gate on VDD stalled at 0.86 V at ss_cold; a pfet boost straight from an inverter
+   gave 20 uA at ss_cold and would pass about 1 mA at ff_cold, so its current is mirrored from VBN; a
+   W = 20 um boost overshot by 33 mV at tt through its gate charge; a 2 um slice with a weak pull-down
+   chattered and held VCMI 25 to 40 mV high; a doubled follower copy settled faster but moved VCMI down
+   10 mV for 27 uA more. VCMI's last millivolts still follow the core's slow settling, 7.6 mV of PG
+   between 320 and 800 ns at ss_cold, which is what keeps it from settling to 0.5 mV within 400 ns.
 
 Comparator
 ----------
@@ -472,6 +540,64 @@ Taps bent by the charge that the comparators draw
    dummies on the replica's bottom plate and a stability row. That is the next step on the function
    rows.
 
+Thresholds 2 mV low at ff_cold, from the release of the top-plate reset
+   The threshold bench reads, without mismatch and with a steady VFB 2.5 mV inside a pair of taps, the
+   error that the two comparators either side of VFB share, against their tap nodes. On the first drawn
+   comparator it read -0.71, -0.60 and -0.48 mV at taps 1, 16 and 31 at tt, and -2.20, -2.05 and -1.96 mV
+   at ff_cold (signoff sim threshold, schematic, 2026-12-26). Taking out the reset pfets left -0.13 mV at
+   tt and -0.39 mV at ff_cold (a diagnosis), so the pfet's channel charge sets the error. It splits
+   differently on the two top plates because, while P1E falls, the signal plate's bottom node is the VFB
+   pin, which all 31 plates kick together, while the replica's was held on its 0.26 pF tap through a
+   1.6 kohm gate. Attempts, each judged on the threshold bench (e and the tap error at tap 16, mV):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 52 24 24
+
+      * - variant
+        - tt
+        - ff_cold
+      * - no top-plate dummies
+        - -0.58 / 1.35
+        - -1.86 / 1.54
+      * - replica P1 gate W = 0.42 um, L = 0.5 um (weak, so BR keeps its own parasitic during the edge)
+        - +0.46 / 0.02
+        - +0.25 / 0.53
+      * - the replica gate's nfet at L = 0.3 um and pfet at L = 0.4 um
+        - +0.30 / 0.75
+        - -0.16 / 1.57
+      * - the replica gate's nfet at L = 0.4 um and pfet at L = 0.5 um
+        - +0.40 / 0.33
+        - +0.09 / 0.98
+      * - the weak gate and 0.42 um reset pfets with equal dummies (e of 0.11 to 0.31 mV at every
+          corner, but the memory row read 3.80 mV at ss_cold)
+        - 0.11 to 0.31
+        - 0.11 to 0.31
+      * - the same with half-size dummies on BS
+        - +0.57 to +0.64
+        - not run
+      * - the weak gate, 0.42 um reset pfets and a reset boost pair on the EQ pulse (kept)
+        - +0.21 / 0.49
+        - +0.12 / 0.33
+
+   The minimum-width reset pfet alone took too long to clear a 155 mV step at ss_cold, where the nfet of
+   the reset gate is off at VCMI, so a boost pair (W = 0.84 um) driven by the EQ pulse and a local
+   inverter helps it for the first nanosecond of P1E, and no new port was needed. With it the threshold
+   row reads 0.03 to 0.44 mV at the 12 points, the memory row 0.23, 0.28, 0.25 and 0.76 mV at tt, ss_hot,
+   ff_cold and ss_cold (0.27, 0.48, 0.22 and 0.86 before), preamp_gain 4.61 to 5.88 and tau_r 50.8 to
+   71.8 ps (signoff sim at four corners, schematic, 2026-12-26). The replica gate reads 11 to 15 kohm at
+   tt and 21 to 70 kohm at ss_cold on the switch bench, and settles BR to the tap within P1. The offset
+   bench's mean at tt moved from -0.03 to +0.84 mV and its sigma from 1.48 to 1.39 mV, so mean plus
+   3 sigma went from 4.47 to 5.0 mV (30 samples). That bench drives a single comparator's VFB through
+   1 kohm without the shared pin, so its mean now measures the bench as much as the array. The tap error
+   is not met: 0.24 to 1.29 mV, worst at tap 31 at ss_hot, where the ladder's end already read 0.97 mV
+   before, a static error of the ladder that the comparator cannot remove.
+
+The threshold bench read taps that were still moving
+   Tap 16 at ff_cold still moved 40 to 60 uV a cycle at 140 ns after the operating point. The bench reads
+   the three cycles after 170 ns. Its node names are built in the control block with ``{$low}``, because
+   ``$low.inp`` is read as one variable name.
+
 Corner crossings
    make crossings runs each block's shortest bench at three crossings outside CI: ff at 85 C and
    1.62 V (ff_hot_low), ff at -40 C and 1.98 V with res and cap high (ff_cold_rc_high), and ss at 85 C
@@ -643,6 +769,125 @@ CI took 54 minutes against 45
    decks started at 1981 s and ended the run at 2939 s. CI is therefore still over its 45 minutes.
    What remains is the order: the power-up rows are the project's own and run after the
    specification's rows, so their 15 CPU minutes each always come last.
+
+The decomposition probe
+   ``make decompose`` runs the analog blocks without the logic for 0.7 us under the 100 mV supply square
+   wave, with VFB at 0.8025 V between taps 16 and 17, at every corner, and prints at each sampling instant
+   the pin, VCMI, both taps and the shared error of comparators 16 and 17 (benches/decompose_post.py).
+   With d_j the top-plate differential of comparator j just before LAT rises, d_j = k (T_j - VFB + e), so
+   the shared error is e = (d16 + d17) / (d17 - d16) times half the tap spacing, and the ``own`` column is
+   e less the taps' mean error and the pin's error. k reads 0.867 at tt, the same as the 2.17 mV half
+   difference of the review. ``make decompose-sweep`` moves the supply edge across the clock period at tt.
+   A run takes 126 s of analysis at tt and 353 s at ff_cold. Four faults were met while it was built.
+
+   - Three clean periods before the first edge left the quiet cycles still settling (shared error -0.44,
+     -0.70 and -0.75 mV in turn at tt). The probe now has five, and the first 80 ns are printed but not
+     classed.
+   - An edge was first classed by the decision it preceded, so an edge in P2 counted against a cycle it
+     could not touch. A cycle now belongs to the last edge whose middle comes before its sampling instant
+     plus 2 ns, so an edge that crosses the release counts in that cycle.
+   - signoff names the run folders of ``--at`` by the parsed number (``0.0``, ``4e-09``), so the sweep
+     target lists the folders, sorts them by value and checks that all ten are there.
+   - The pin starts to move up to 0.3 ns before P1EB passes 10 % of the supply (-0.24 mV at tt, -0.1 to
+     -0.35 mV at the ss corners). The probe and the threshold bench read it 0.6 ns ahead of that point.
+     The code judge of the whole-circuit decks still reads it 0.1 ns ahead, so its reference can carry
+     up to 0.35 mV of the kick. That is listed here and was not changed in this round.
+
+   The baseline, before the bias and comparator changes of this round (make decompose, schematic,
+   2026-12-26), and with the new VCMI follower (the same target on the merged design, 2026-12-26):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 15 15 15 15
+
+      * - figure, mV
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - shared error in quiet cycles, baseline
+        - -0.71 to -0.75
+        - -0.16 to -0.36
+        - -0.16 to -0.20
+        - -2.39 to -2.52
+      * - the comparators' own part of it, baseline
+        - -0.53 to -0.55
+        - -0.26 to -0.29
+        - -0.10
+        - -1.79 to -1.80
+      * - worst shared error after a falling edge, baseline
+        - -2.81
+        - -2.62
+        - -2.60
+        - -4.60
+      * - the same with the new VCMI follower
+        - -1.42
+        - +1.29
+        - +1.01
+        - -3.56
+      * - worst shared error after a rising edge that crosses the release, baseline
+        - -3.10
+        - -3.04
+        - -2.79
+        - -4.81
+      * - the same with the new VCMI follower
+        - -2.57
+        - -1.62
+        - -1.51
+        - -5.07
+      * - VCMI excursion under the square wave, baseline
+        - 17.5
+        - 25.9
+        - 22.6
+        - 14.4
+      * - the same with the new VCMI follower
+        - 2.2
+        - 2.2
+        - 2.1
+        - 2.4
+
+   With VCMI nearly still, the taps still move. Swept across the period at tt with the new follower, a
+   falling edge 4 to 36 ns before the sampling instant leaves the shared error at -1.6 to -2.7 mV
+   against -0.70 mV in quiet cycles, with tap 16 moved by 1.4 to 2.0 mV and the pin back within 0.2 mV,
+   and a rising edge that crosses the release moves the pin by 2.5 mV (make decompose-sweep, schematic,
+   2026-12-26). What is left is the supply edge reaching the taps through the tap-side switches' wells and
+   phases (review J2), which the filtered well and phase node of the plan addresses. It is not built yet.
+
+Charge that a tap gives its comparator each cycle
+   A scratch copy of the decomposition fixture with a zero-volt meter between tap 16 and comparator 16,
+   integrated between P1E falls over 19 cycles at tt with a constant supply, read (positive: from the
+   tap into the comparator):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 15 15 25 25
+
+      * - VDD
+        - VFB
+        - net charge per cycle
+        - tap 16 less its ideal value
+      * - 1.7 V
+        - 0.8025 V
+        - +0.028 fC
+        - -0.50 mV
+      * - 1.9 V
+        - 0.8025 V
+        - +0.096 fC
+        - -1.09 mV
+      * - 1.7 V
+        - 0.7225 V
+        - +0.825 fC
+        - -3.45 mV
+      * - 1.9 V
+        - 0.7225 V
+        - +0.870 fC
+        - -3.97 mV
+
+   Fitted as Q = Q_switch + C (Vtap - VFB), C is 10.0 to 10.4 fF and the switch part +0.059 fC at 1.7 V
+   and +0.133 fC at 1.9 V, so the bottom-plate switches hand the tap a charge that grows by about 0.37 fC
+   per volt of supply (review H4), and tap 16 moves -0.59 mV for +0.2 V. The meter's current rang from
+   point to point under trapezoidal integration and left 0.3 fC steps at breakpoints, so the scratch deck
+   used gear integration, which left 0.03 fC of noise per cycle.
 
 The offset search read its estimate one decision late
    The first form of the one-run offset search held each decision 1 ns before applying the next level

@@ -3,7 +3,8 @@ Design review
 
 The plan's design review lists the cases O1 to O5, L1 to L5 and B1 to B4, and a second reading of the plan
 added the cases R1 to R5. The review of the first circuit found F1 to F10, and a second reading of
-their fixes G1 to G11. This table keeps each case as it holds for hemwin, its severity, the fix taken
+their fixes G1 to G11. The review of the second landing found H1 to H7, and a reading of its fixes J1 to
+J5. This table keeps each case as it holds for hemwin, its severity, the fix taken
 into the design, and the test or run that covers it with where it stands. Figures name their run and
 come from schematic simulations. A case that is still open is also listed in ``signoff/pending``.
 
@@ -241,3 +242,90 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - moderate
      - Initial conditions of a finished wake-up, codes before time zero dropped, bias current printed at time zero.
      - Done in the awake decks and their judge (tests/test_codes_post.py). The awake state is held for the operating point by 1 S sources that let go 1 ps later, which gives the same operating point as .ic in a tenth of the time at ff_cold (design notes).
+   * - H1
+     - VCMI followed the supply by 17 mV per 100 mV and drifted back over about 50 ns, and each P1E rise
+       joined the floating replica top plates to the moved VCMI, which pumped every tap (tap 16 at -3.1 mV
+       after a falling edge at tt).
+     - serious
+     - VCMI from a pfet_01v8_lvt source follower with its gate referred to VSS, fed by cascoded copies;
+       VCML from a flipped follower; a self-terminating boost for the wake-up.
+     - Project rows vcmi_step_peak, vcmi_step_settled and vcmi_step_recovery (at most 2, 1 and 0.2 mV)
+       run in CI at every corner and are open: VCMI_STEP_FIGURES. The square wave now moves VCMI by
+       2.1 to 2.4 mV against 14 to 26 mV (make decompose, schematic, 2026-12-26). The core current still
+       moves 0.9 % per 100 mV (design notes).
+   * - H2
+     - The release of the top-plate reset shifted every threshold together, -0.4 to -1 mV at tt and
+       -1.6 to -2.5 mV at ff_cold, because the signal plate sits behind the shared pin and the replica
+       plate on its own tap.
+     - serious
+     - A weak replica P1 gate, so that both bottom plates float alike through the edge, minimum-width
+       reset pfets with equal dummies, and a reset boost pair on the EQ pulse.
+     - Project row threshold_offset (at most 0.5 mV at taps 1, 16 and 31, no mismatch) runs in CI at
+       every corner: THRESHOLD_OFFSET_FIGURE, against 2.20 mV at ff_cold before (design notes).
+   * - H3
+     - A supply edge that crosses the release moves the pin by about 2.4 mV before the sample is taken.
+     - serious
+     - The input switches' wells and phase drivers on a filtered node inside the macro.
+     - Not built. The decomposition probe still reads 2.5 mV on the pin and a shared error of -2.6 mV when
+       a rising edge crosses the release at tt (make decompose-sweep, schematic, 2026-12-26). Open with
+       the ripple row.
+   * - H4
+     - The bottom-plate switches hand their channel charge to the tap every cycle, with a sign and size
+       that follow VDD.
+     - serious
+     - The charge traced, and the static tap error held by a row.
+     - Traced: +0.059 fC per cycle at 1.7 V and +0.133 fC at 1.9 V into comparator 16, and tap 16 moves
+       -0.59 mV for +0.2 V (scratch deck at tt, design notes). Project row tap_error (at most 0.5 mV)
+       runs in CI at every corner and is open: TAP_ERROR_FIGURE, worst at the ladder's ends at the ss
+       corners, where the ladder alone already sat 0.7 to 1.0 mV off.
+   * - H5
+     - Whole-circuit variant runs gave a count and no cause.
+     - moderate
+     - A decomposition probe that separates the taps, the pin, VCMI and the comparators' own error.
+     - Built: make decompose at every corner and make decompose-sweep across the clock period, 126 s of
+       analysis at tt and 353 s at ff_cold (design notes, with the results).
+   * - H6
+     - Half of the specification's items were not started while variants took the work.
+     - serious
+     - Rows missed after three attempts stay pending with their best figures, and the work moves on.
+     - The model, the logic's benches and flow, the drawn comparator, the planted faults and the datasheet
+       are listed in ``signoff/pending`` and come next.
+   * - H7
+     - A still VCMI alone does not clear the function rows, because the taps bend with the charge that
+       follows VFB.
+     - serious
+     - Precharge of the signal bottom plate from a follower of the middle tap.
+     - Not built. Open with the function rows: FUNCTION_FIGURES.
+   * - J1
+     - A pin capacitor large enough to hide the release shift makes the sample lag a moving pin by 0.8 to
+       1.5 mV.
+     - serious
+     - No pin capacitor; the release shift is removed in the comparator (H2).
+     - Done: the pin carries only its wiring, and the convert bench prints the pin's distance from its
+       source at each sampling instant.
+   * - J2
+     - After an equal kick the pin recovers in about 11 ns and the taps through the ladder's slowest mode,
+       so a supply edge 10 to 40 ns before sampling still reaches Vtap - VFB.
+     - serious
+     - Small kicks at their source: a still VCMI (H1), the filtered well and phase node (H3).
+     - Measured with the new VCMI: a falling edge 4 to 36 ns before sampling leaves the shared error at
+       -1.6 to -2.7 mV against -0.7 mV quiet, with tap 16 moved by 1.4 to 2.0 mV (make decompose-sweep,
+       schematic, 2026-12-26). The filtered node is not built. Open with the ripple row.
+   * - J3
+     - VCMI used nfet_03v3_nvt, a 3.3 V device, and a 4 mS driver would break the power row.
+     - serious
+     - VCMI and VCML from 1.8 V devices, the boost only while VCMI is far below its target.
+     - Done: no 3.3 V device is left. The power row holds at POWER_FIGURE with the split by block in the
+       README.
+   * - J4
+     - A bench that models the pin with a capacitor through 1 kohm measures the bench.
+     - serious
+     - Benches that stand in for the pin drive it as the array does.
+     - No pin capacitor was added, so the memory bench's pin model is unchanged. The offset bench drives
+       a single comparator through 1 kohm, so its mean now carries the bench (design notes). Open with the
+       offset row.
+   * - J5
+     - A feedback divider of 50 to 100 kohm cannot drive the pin.
+     - moderate
+     - The datasheet states that VFB needs a buffer or a filter capacitor.
+     - Open: the datasheet is not written yet (``signoff/pending``).

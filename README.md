@@ -90,6 +90,7 @@ Some runs are too long or too narrow for CI. Their results are recorded in `doc/
 | `make decompose-sweep` | the same probe at tt with the supply edge at ten phases of the clock period, one line of worst shared errors each |
 | `make memory-mismatch` | the comparator memory bench over 30 fixed-seed mismatch samples at tt |
 | `make switches` | input switch resistance at 0.72 V and 0.88 V at ss_cold and tt |
+| `make vcmi-load` | VCMI under a 100 uA, 40 ns load step at every corner: its overshoot, its recovery, and how often the wake-up boost fires |
 | `make crossings` | each block's shortest bench at ff 85 C 1.62 V and with the passives against the transistors |
 | `make phases` | phase order and widths of the clock generator at every corner |
 | `make ripple-sweep`, `make thresholds`, `make ladder-corners`, `make comparator-op` | ripple phase sweep, threshold reads, ladder taps and comparator operating point |
