@@ -54,7 +54,8 @@ xt30 vtd vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.5
 vtap tap 0 0.8
 vfb vfb 0 0.8
 
-xdut vdd 0 vfb tap vbn vcmi vcml p1 p1b p1e p1eb p2 p2b lat latb pdb d hemwin_comparator
+* the switches' well on vdd: the array filters it, and this bench's supply is steady
+xdut vdd 0 vdd vfb tap vbn vcmi vcml p1 p1b p1e p1eb p2 p2b lat latb pdb d hemwin_comparator
 
 .control
 set num_threads=1

@@ -90,7 +90,8 @@ vfbs fbs 0 pwl(0 {tapa + vdelta} 550n {tapa + vdelta} 551n {tapa - vdelta}
 xrfb fbs vfb 0 sky130_fd_pr__res_high_po w=1 l=3.1
 
 * comparator under test, D into a logic input
-xdut vdd 0 vfb tap vbn vcmi vcml p1 p1b p1e p1eb p2 p2b lat latb pdb d hemwin_comparator
+* the switches' well on vdd: the array filters it, and this bench's supply is steady
+xdut vdd 0 vdd vfb tap vbn vcmi vcml p1 p1b p1e p1eb p2 p2b lat latb pdb d hemwin_comparator
 cload_d d 0 5f
 
 .control

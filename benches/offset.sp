@@ -104,7 +104,8 @@ bfbs fbs 0 v = 0.8 + (1 - sar) * (vstart + vstep * stair(tfirst))
 xrfb fbs vfb 0 sky130_fd_pr__res_high_po w=1 l=3.1
 
 * comparator under test, D into a logic input
-xdut vdd 0 vfb tap vbn vcmi vcml p1 p1b p1e p1eb p2 p2b lat latb pdb d hemwin_comparator
+* the switches' well on vdd: the array filters it, and this bench's supply is steady
+xdut vdd 0 vdd vfb tap vbn vcmi vcml p1 p1b p1e p1eb p2 p2b lat latb pdb d hemwin_comparator
 cload_d d 0 5f
 
 .control

@@ -20,7 +20,8 @@ vcml vcml 0 1.25
 vfb vfb 0 {vsw}
 vtap tap 0 {vsw}
 
-xdut vdd 0 vfb tap vbn vcmi vcml p1 p1b p1e p1eb p2 p2b lat latb pdb d hemwin_comparator
+* the switches' well on vdd: the array filters it, and this bench's supply is steady
+xdut vdd 0 vdd vfb tap vbn vcmi vcml p1 p1b p1e p1eb p2 p2b lat latb pdb d hemwin_comparator
 
 .control
 set num_threads=1

@@ -105,7 +105,7 @@ simulate as transistors. `make signoff` runs the full sign-off, which CI runs on
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics: hemwin_ladder, hemwin_comparator, hemwin_clkgen, hemwin_bias |
-| spice/ | hemwin_array (31 comparators), hemwin_core (the blocks, each on its own supply pin) and hemwin (top level, all supply pins on VDD), hand-written |
+| spice/ | hemwin_array (31 comparators and the low-pass that holds their switches' wells), hemwin_core (the blocks, each on its own supply pin) and hemwin (top level, all supply pins on VDD), hand-written |
 | rtl/ | hemwin_logic, the sequencer, ones counter and output register |
 | scripts/ | logic synthesis and expansion, and the generator of the ladder schematic |
 | benches/ | one ngspice deck per row, the whole-circuit fixture, stimulus and post scripts |
