@@ -889,6 +889,87 @@ Charge that a tap gives its comparator each cycle
    point to point under trapezoidal integration and left 0.3 fC steps at breakpoints, so the scratch deck
    used gear integration, which left 0.03 fC of noise per cycle.
 
+The supply edge reached the pin and the taps through the switches' wells
+   With VCMI nearly still, the decomposition probe swept across the clock period at tt still moved the
+   shared error with every supply edge: from +0.82 to +0.84 mV in quiet cycles to +1.71 to +2.92 mV after
+   a rising edge and -1.07 to +1.51 mV after a falling one (make decompose-sweep on the landed design,
+   schematic, 2026-12-26). A diagnosis with the n-wells of the four input and tap switches (MPS1, MPS2,
+   MPR1, MPR2) on an ideal source at the middle of the square wave read +1.24 to +2.17 mV and -0.56 to
+   +1.26 mV, with the jump of tap 16 after a rising edge cut from +1.23 to +0.63 mV (scratch copy of the
+   same sweep). The wells of these switches draw only junction leakage, so a low-pass of the array's
+   supply can hold them: VWELL, a new port of the comparator inside the macro, fed from VDD through about
+   400 kohm of res_high_po (eight 50 um segments at W = 0.35 um) with a 22 um x 22 um MIM (0.98 pF at tt),
+   a time constant near 0.4 us, ten clock periods, so that a 100 mV step moves the wells by about 10 mV in
+   the first period. Its results, schematic, 2026-12-26:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 44 14 14 14 14
+
+      * - figure, mV (make decompose: landed design / filtered wells)
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - worst shared error after a rising edge
+        - +1.77 / +1.30
+        - +1.82 / +1.45
+        - -1.09 / -0.73
+        - -1.45 / +0.97
+      * - worst shared error after a falling edge
+        - +1.51 / +0.95
+        - +1.72 / +1.36
+        - -0.89 / -0.73
+        - +1.84 / +1.28
+      * - shared error in quiet cycles
+        - +0.82 / +0.80
+        - +0.98 / +0.88
+        - -0.30 / -0.38
+        - +0.37 / +0.39
+      * - worst pin error
+        - 3.01 / 1.91
+        - 3.98 / 2.42
+        - 3.81 / 2.44
+        - 1.73 / -1.04
+
+   Swept across the period at tt, the filtered wells read +1.30 to +2.20 mV after a rising edge and -0.38
+   to +0.95 mV after a falling one, against +0.80 mV quiet (make decompose-sweep, schematic, 2026-12-26),
+   as close to the ideal source as the sweep resolves. The 31 MPS1 junctions sit on the light VFB pin, so
+   the filtered wells also cut the pin's kick when an edge crosses the release, from 3.0 to 1.9 mV at tt.
+   The shared error still moves by up to 1.4 mV with the edge, more than the 0.5 mV of the plan, and the
+   rest has three parts that the probe shows: VCMI still moves 2.2 mV at tt and 5.9 mV at ff_cold under
+   the square wave, and each P1E rise hands that change to the replica's tap; the phases' high level is
+   VDD, so the 31 off switches' overlap and the P1EB and P1B edges still carry the step onto the pin and
+   the plates at the release; and the ladder recovers through its slowest mode. The whole-circuit decks
+   confirm it: the ripple deck reads 0 wrong codes at tt, 7 at ss_hot, 6 at ss_cold and 2 at ff_cold,
+   against 13 at tt on the landed design (signoff sim ripple, schematic, 2026-12-26). All but one of the
+   wrong codes at the ss corners come with the VFB pin 2.6 to 3.1 mV from its source at the sampling
+   instant, the lag that the function row shows there (the other, at ss_hot, with 0.45 mV), and the two at
+   ff_cold with 2.0 and 2.8 mV. The convert deck, whose supply is steady, reads 3 wrong codes at ff_cold
+   on both designs and 2 at ss_cold with the filtered wells, and the power-up deck from zero 6 at ss_cold on both (signoff sim
+   convert and powerup_zero, schematic, 2026-12-26), so the wells' slower rise during the supply ramp
+   costs nothing there.
+
+   The phase drivers were not put on the filtered node. The P1B and P2B lines carry about 0.25 pF each (31
+   switch gates and the wire estimate), so their drivers draw about 0.9 pC a cycle, some 20 uA at 25 MS/s
+   (an estimate from the gate areas, not a run). A low-pass that holds its node within 5 mV under that
+   current needs at most about 250 ohm, and 0.4 us then needs some 1.6 nF, about 0.8 mm2 of MIM. A
+   regulator for the phase drivers is a block of its own, and is not built.
+
+A longer equalizer pulse for the lag at the slow corners
+   The wrong codes of the convert and ripple decks at ss_hot and ss_cold come after steps of 10 mV or
+   more, with the VFB pin 2 to 4 mV from its source at the sampling instant: the 31 bottom plates take
+   31 CS times the step through the input switches and the top-plate reset, and at ss_cold the reset's
+   boost pair helps only while the EQ pulse is high, 2 to 5 ns of the 16 ns of P1E. The pulse was made
+   longer by drawing its four delay devices at L = 4 um instead of 3 um. The memory row then read
+   0.854 mV at ss_cold against 0.759 mV and 0.010 mV at ff_cold (signoff sim memory), the convert deck
+   13 wrong codes at ss_cold against 2, and the ripple deck 6 at ss_hot against 7 (signoff sim convert
+   and ripple, schematic, 2026-12-26, both with the filtered wells). The same pulse holds the
+   preamplifier's outputs together through ME1, so a longer pulse leaves the preamplifier and its
+   offset storage less of P1E. Not kept: a separate, longer boost pulse for the top plates alone, or
+   faster input switches, which load the taps more (taps bent by the charge that the comparators
+   draw, above), are what is left for this lag.
+
 The offset search read its estimate one decision late
    The first form of the one-run offset search held each decision 1 ns before applying the next level
    in P2, 40 ns after the level before it. But the comparator samples at the CLK fall and decides at

@@ -156,7 +156,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - With VCMI and VCML ideal, a supply edge at the sampling instant still moved Vtap - VFB by 1.4 mV through the input switches' pfet wells and gates.
      - moderate
      - Wells of the input switches and the drivers of their phases on a filtered supply.
-     - Not built. It needs a filtered supply pin for the array and clock generator, which is not built yet; the ripple row stays open with it.
+     - Wells built inside the macro with no new pin: the n-wells of the four input and tap switches sit on VWELL, a low-pass of the array supply (about 400 kohm of res_high_po and 0.98 pF of MIM, 0.4 us). The phase drivers stay on VDD: a filter that feeds their 20 uA needs about 1.6 nF (design notes, the supply edge reached the pin and the taps through the switches' wells). The ripple deck reads 0 wrong codes at tt, 7 at ss_hot, 6 at ss_cold and 2 at ff_cold with them, against 13 at tt before (signoff sim ripple, schematic, 2026-12-26).
    * - F5
      - The offset and regen benches measured from 100 to 110 ns while the bias takes up to 317 ns to start at ss_hot.
      - moderate
@@ -231,7 +231,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - Filtered wells leave the gate coupling of the input switches, 0.5 to 0.7 mV per 100 mV edge.
      - moderate
      - The drivers of the input switches' phases on the filtered supply too.
-     - Not built, as F4.
+     - Not built: the wells are filtered, the phase drivers are not (F4). With the edge swept across the period the shared error still moves by up to 1.4 mV at tt (J2).
    * - G10
      - A smaller COS raises the noise.
      - moderate
@@ -266,9 +266,9 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - A supply edge that crosses the release moves the pin by about 2.4 mV before the sample is taken.
      - serious
      - The input switches' wells and phase drivers on a filtered node inside the macro.
-     - Not built. The decomposition probe still reads 2.5 mV on the pin and a shared error of -2.6 mV when
-       a rising edge crosses the release at tt (make decompose-sweep, schematic, 2026-12-26). Open with
-       the ripple row.
+     - Wells built (F4); phase drivers not built. With the filtered wells the pin's kick when an edge
+       crosses the release reads 1.9 mV at tt against 3.0 mV, and 1.0 to 2.4 mV over the corners against
+       1.7 to 4.0 mV (make decompose, schematic, 2026-12-26). The ripple deck reads 0 wrong codes at tt, 7 at ss_hot, 6 at ss_cold and 2 at ff_cold with them, against 13 at tt before (signoff sim ripple, schematic, 2026-12-26).
    * - H4
      - The bottom-plate switches hand their channel charge to the tap every cycle, with a sign and size
        that follow VDD.
@@ -308,9 +308,11 @@ come from schematic simulations. A case that is still open is also listed in ``s
        so a supply edge 10 to 40 ns before sampling still reaches Vtap - VFB.
      - serious
      - Small kicks at their source: a still VCMI (H1), the filtered well and phase node (H3).
-     - Measured with the new VCMI: a falling edge 4 to 36 ns before sampling leaves the shared error at
-       -1.6 to -2.7 mV against -0.7 mV quiet, with tap 16 moved by 1.4 to 2.0 mV (make decompose-sweep,
-       schematic, 2026-12-26). The filtered node is not built. Open with the ripple row.
+     - With the new VCMI and the filtered wells, the edge swept across the period at tt moves the shared
+       error to +1.30 to +2.20 mV after a rising edge and -0.38 to +0.95 mV after a falling one, against
+       +0.80 mV quiet, where the landed design read +1.71 to +2.92 and -1.07 to +1.51 mV (make
+       decompose-sweep, schematic, 2026-12-26). It still moves by more than 0.5 mV: VCMI moves 2.2 mV at tt
+       under the square wave, and the phases still carry the step. The ripple deck reads 0 wrong codes at tt, 7 at ss_hot, 6 at ss_cold and 2 at ff_cold with them, against 13 at tt before (signoff sim ripple, schematic, 2026-12-26).
    * - J3
      - VCMI used nfet_03v3_nvt, a 3.3 V device, and a 4 mS driver would break the power row.
      - serious
