@@ -986,6 +986,19 @@ The regen bench lost its last strobe at ss_cold
    found as the first LAT rise from 10 ns before its expected time (signoff sim regen, schematic,
    2026-12-26).
 
+The ripple phase sweep judged a converter that was still waking
+   The sweep deck started from the operating point with PD low but without the awake state that the
+   ripple deck sets, so VALID rose only at about 300 ns of its 700 ns and the codes before it read zero,
+   and the middle tap against VFB carried the start-up of the bias: 5.6 to 8.1 mV and 2 wrong codes at
+   every phase (make ripple-sweep, schematic, tt, 2026-12-26, with the filtered wells; 16 of the 20
+   phases run before it was stopped). The figures recorded from it before (supply ripple phase sweep,
+   above: 10.2 to 14.0 mV and 3 to 7 wrong codes at every phase) measured the same start-up, so the
+   ripple deck's edges at 20 ns rested on it. The sweep deck now starts awake as the ripple deck does,
+   with the same clock and the held decisions and logic state. Rerun on
+   the design with the filtered wells, it reads 0 wrong codes of 13 at each of the 20 phases, and the middle
+   tap against VFB 1.5 to 2.3 mV from its ideal, worst at 3.1 mV with the edges at 20 ns, so the ripple
+   deck keeps its edges there (make ripple-sweep, schematic, tt, 2026-12-26).
+
 CI still over 45 minutes at b9bb4ef
    The clean-clone .ci/run at b9bb4ef took 2998 s (2026-12-26). Read from its run folders, the 120
    offset samples ended at 440 s, the ff_cold ripple deck then took 2242 s of analysis on one core, and
