@@ -958,17 +958,18 @@ The supply edge reached the pin and the taps through the switches' wells
 
 A longer equalizer pulse for the lag at the slow corners
    The wrong codes of the convert and ripple decks at ss_hot and ss_cold come after steps of 10 mV or
-   more, with the VFB pin 2 to 4 mV from its source at the sampling instant: the 31 bottom plates take
-   31 CS times the step through the input switches and the top-plate reset, and at ss_cold the reset's
-   boost pair helps only while the EQ pulse is high, 2 to 5 ns of the 16 ns of P1E. The pulse was made
-   longer by drawing its four delay devices at L = 4 um instead of 3 um. The memory row then read
-   0.854 mV at ss_cold against 0.759 mV and 0.010 mV at ff_cold (signoff sim memory), the convert deck
-   13 wrong codes at ss_cold against 2, and the ripple deck 6 at ss_hot against 7 (signoff sim convert
-   and ripple, schematic, 2026-12-26, both with the filtered wells). The same pulse holds the
-   preamplifier's outputs together through ME1, so a longer pulse leaves the preamplifier and its
-   offset storage less of P1E. Not kept: a separate, longer boost pulse for the top plates alone, or
-   faster input switches, which load the taps more (taps bent by the charge that the comparators
-   draw, above), are what is left for this lag.
+   more, with the VFB pin 2 to 4 mV from its source at the sampling instant: the 31 bottom plates take 31
+   CS times the step through the input switches and the top-plate reset, and at ss_cold the reset's boost
+   pair helps only while the EQ pulse is high, 2 to 5 ns of the 16 ns of P1E. The pulse was made longer by
+   drawing its four delay devices at L = 4 um instead of 3 um. The memory row then read 0.854 mV at
+   ss_cold and 0.010 mV at ff_cold (signoff sim memory), against 0.908 and 0.244 mV on the same design
+   without the change (signoff run at 0fdc086), but the convert deck read 13 wrong codes at ss_cold
+   against 2, and the ripple deck 6 at ss_hot against 7 (signoff sim convert and ripple, schematic,
+   2026-12-26, both with the filtered wells). The same pulse holds the preamplifier's outputs together
+   through ME1, so a longer pulse leaves the preamplifier and its offset storage less of P1E; why the
+   convert deck lost codes was not traced. The change was not kept. A separate, longer boost pulse for the
+   top plates alone, or faster input switches, which load the taps more (taps bent by the charge that the
+   comparators draw, above), are what is left for this lag.
 
 The offset search read its estimate one decision late
    The first form of the one-run offset search held each decision 1 ns before applying the next level
@@ -985,6 +986,22 @@ The regen bench lost its last strobe at ss_cold
    ss_cold, so "rise=11" fell past the end of the run and the row gave no figure. Each strobe is now
    found as the first LAT rise from 10 ns before its expected time (signoff sim regen, schematic,
    2026-12-26).
+
+CI over 45 minutes by its CPU time alone
+   A full ``signoff run signoff/hemwin.toml -j 8`` on the design with the filtered wells (2026-12-26,
+   in the working tree) spent 19578 s of ngspice analysis before the two power-up decks, which take about
+   1100 s each at ss_cold: about 21800 s in all, 2725 s on eight cores however the runs are packed, over
+   the 2700 s of CI's 45 minutes before the build and the tests. By deck: ripple 5132 s, convert
+   4775 s, wakeup 2710 s, threshold 2218 s (12 runs), offset 1869 s (120 samples), vcmi_step 1161 s,
+   pd 1146 s (8 runs), the rest under 300 s. The ff_cold decks still take about twice the tt ones
+   (ripple 1801 s against 830 s, wakeup 1079 s against 502 s). signoff starts the runs in the order of
+   the rows, and the power-up rows came after the threshold rows, so the two power-up decks started at
+   2385 s, alone on the machine for their last 1100 s. They now come first among the project's rows.
+   Cutting the CPU time itself is open: the clock generator's nfets at L = 0.18 um cut about a fifth of
+   the ff_cold decks' time (CI still over 45 minutes at b9bb4ef, below) but moved the ff_cold
+   thresholds when they sat half an LSB off, which the threshold row now holds within 0.5 mV, so that
+   change can be tried again; the threshold and vcmi_step benches hold their time steps to 0.1 ns and
+   50 ps.
 
 The ripple phase sweep judged a converter that was still waking
    The sweep deck started from the operating point with PD low but without the awake state that the

@@ -250,7 +250,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - VCMI from a pfet_01v8_lvt source follower with its gate referred to VSS, fed by cascoded copies;
        VCML from a flipped follower; a self-terminating boost for the wake-up.
      - Project rows vcmi_step_peak, vcmi_step_settled and vcmi_step_recovery (at most 2, 1 and 0.2 mV)
-       run in CI at every corner and are open: VCMI_STEP_FIGURES. The square wave now moves VCMI by
+       run in CI at every corner and are open: peak 4.29 to 5.20 mV, settled 1.99 to 2.40 mV and recovery 0.84 to 1.11 mV, worst at ss_hot (signoff run at 0fdc086, schematic, 2026-12-26). The square wave now moves VCMI by
        2.1 to 2.4 mV against 14 to 26 mV (make decompose, schematic, 2026-12-26). The core current still
        moves 0.9 % per 100 mV (design notes).
    * - H2
@@ -261,7 +261,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - A weak replica P1 gate, so that both bottom plates float alike through the edge, minimum-width
        reset pfets with equal dummies, and a reset boost pair on the EQ pulse.
      - Project row threshold_offset (at most 0.5 mV at taps 1, 16 and 31, no mismatch) runs in CI at
-       every corner: THRESHOLD_OFFSET_FIGURE, against 2.20 mV at ff_cold before (design notes).
+       every corner: met, 0.005 to 0.42 mV at the 12 points, worst at ss_hot tap 31 (signoff run at 0fdc086, schematic, 2026-12-26), against 2.20 mV at ff_cold before (design notes).
    * - H3
      - A supply edge that crosses the release moves the pin by about 2.4 mV before the sample is taken.
      - serious
@@ -276,7 +276,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - The charge traced, and the static tap error held by a row.
      - Traced: +0.059 fC per cycle at 1.7 V and +0.133 fC at 1.9 V into comparator 16, and tap 16 moves
        -0.59 mV for +0.2 V (scratch deck at tt, design notes). Project row tap_error (at most 0.5 mV)
-       runs in CI at every corner and is open: TAP_ERROR_FIGURE, worst at the ladder's ends at the ss
+       runs in CI at every corner and is open: 0.20 to 1.26 mV, 4 of 12 points over (signoff run at 0fdc086, schematic, 2026-12-26), worst at the ladder's ends at the ss
        corners, where the ladder alone already sat 0.7 to 1.0 mV off.
    * - H5
      - Whole-circuit variant runs gave a count and no cause.
@@ -295,7 +295,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
        follows VFB.
      - serious
      - Precharge of the signal bottom plate from a follower of the middle tap.
-     - Not built. Open with the function rows: FUNCTION_FIGURES.
+     - Not built. Open with the function rows: function 0, 6, 2 and 3 wrong codes at tt, ss_hot, ss_cold and ff_cold, ripple 0, 7, 6 and 2, wakeup_codes 0, 4, 1 and 0, powerup_from_zero 6 and powerup_from_full 4 at ss_cold (signoff run at 0fdc086, schematic, 2026-12-26).
    * - J1
      - A pin capacitor large enough to hide the release shift makes the sample lag a moving pin by 0.8 to
        1.5 mV.
@@ -317,7 +317,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - VCMI used nfet_03v3_nvt, a 3.3 V device, and a 4 mS driver would break the power row.
      - serious
      - VCMI and VCML from 1.8 V devices, the boost only while VCMI is far below its target.
-     - Done: no 3.3 V device is left. The power row holds at POWER_FIGURE with the split by block in the
+     - Done: no 3.3 V device is left. The power row holds at 1.427 mW at tt (signoff run at 0fdc086, schematic, 2026-12-26) with the split by block in the
        README.
    * - J4
      - A bench that models the pin with a capacitor through 1 kohm measures the bench.
