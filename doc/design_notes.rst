@@ -988,15 +988,17 @@ The regen bench lost its last strobe at ss_cold
    2026-12-26).
 
 CI over 45 minutes by its CPU time alone
-   A full ``signoff run signoff/hemwin.toml -j 8`` on the design with the filtered wells (2026-12-26,
-   in the working tree) spent 19578 s of ngspice analysis before the two power-up decks, which take about
+   A full ``signoff run signoff/hemwin.toml -j 8`` on the design with the filtered wells (schematic, at
+   0fdc086, 2026-12-26) spent 19578 s of ngspice analysis before the two power-up decks, which take about
    1100 s each at ss_cold: about 21800 s in all, 2725 s on eight cores however the runs are packed, over
    the 2700 s of CI's 45 minutes before the build and the tests. By deck: ripple 5132 s, convert
    4775 s, wakeup 2710 s, threshold 2218 s (12 runs), offset 1869 s (120 samples), vcmi_step 1161 s,
    pd 1146 s (8 runs), the rest under 300 s. The ff_cold decks still take about twice the tt ones
    (ripple 1801 s against 830 s, wakeup 1079 s against 502 s). signoff starts the runs in the order of
    the rows, and the power-up rows came after the threshold rows, so the two power-up decks started at
-   2385 s, alone on the machine for their last 1100 s. They now come first among the project's rows.
+   2385 s, alone on the machine for their last 1100 s. They now come first among the project's rows:
+   in the clean-clone .ci/run at 19b80ed they started at about 1850 s, and the run took 3369 s with
+   23527 s of analysis (schematic, 2026-12-26), still over 45 minutes.
    Cutting the CPU time itself is open: the clock generator's nfets at L = 0.18 um cut about a fifth of
    the ff_cold decks' time (CI still over 45 minutes at b9bb4ef, below) but moved the ff_cold
    thresholds when they sat half an LSB off, which the threshold row now holds within 0.5 mV, so that
