@@ -23,7 +23,8 @@ hemwin converts at every corner with every block drawn as transistors. At typica
 function and ripple benches is right, but codes after large steps are still wrong at the slow corners and
 after full-scale jumps at ff_cold, VCMI still follows a supply step by about 2 mV, and the comparator's
 offset and memory are open, so sign-off ends in SIGNOFF OPEN with those rows listed in
-`signoff/pending`. Every figure below comes from the schematic (no layout is drawn yet), from
+`signoff/pending`. Every figure holds with VFB, VRP and VRN each driven through 1 kohm or less, so a
+feedback divider needs a buffer. Every figure below comes from the schematic (no layout is drawn yet), from
 `signoff run signoff/hemwin.toml -j 8` at commit 0fdc086 (2026-12-26); the worst corner is named. That
 run took 3574 s of wall time on 8 cores; its decks' analysis time alone, about 21800 s, is more than
 45 minutes on 8 cores (design notes, CI over 45 minutes by its CPU time alone).
