@@ -20,6 +20,11 @@ ERR_BITS = ["v(err0)", "v(err1)", "v(err2)", "v(err3)", "v(err4)"]
 REQUIRED = ["time", "v(clk)", "v(pd)", "v(vfb)", "v(xdut.p1e)", "v(xdut.p1eb)", "v(valid)"] + ERR_BITS
 SOURCE = "v(vfb_src)"
 BIAS_METER = "i(vmeter_bias)"
+VCMI = "v(xdut.vcmi)"
+BOOST_GATE = "v(xdut.xbias.bgp)"
+
+# The VCMI boost pfet counts as firing once its gate is this far below the supply.
+BOOST_DRIVE = 0.4
 
 POWERUP_COLUMNS = ["v(vdd)"] + [f"v(xdut.xlogic.count_{bit})" for bit in range(4)]
 # Sequencer states that a power-up deck starts from: (count, VALID).
@@ -78,8 +83,12 @@ def judge(table, vref=VREF, lsb=LSB, valid_only=True):
     if len(samples) == 0:
         raise PostError("P1E never falls")
     edge_starts = crossings(time, level("v(xdut.p1eb)"), EDGE_START, falling=False)
+    bias = VCMI in table and BOOST_GATE in table
+    if bias:
+        supply_trace = table["v(vdd)"] if "v(vdd)" in table else np.full_like(time, supply)
+        boost_drive = supply_trace - table[BOOST_GATE]
     records = []
-    for sample in samples:
+    for index, sample in enumerate(samples):
         later = clock_falls[clock_falls > sample + REGISTER_GUARD]
         if len(later) == 0:
             continue
@@ -106,6 +115,11 @@ def judge(table, vref=VREF, lsb=LSB, valid_only=True):
         }
         if SOURCE in table:
             record["settle"] = vfb - float(np.interp(instant, time, table[SOURCE]))
+        if bias:
+            # Take VCMI and the boost over the cycle that ends at this sampling instant.
+            cycle = (time > (samples[index - 1] if index else time[0])) & (time <= sample)
+            record["vcmi_low"] = float(np.min(table[VCMI][cycle]))
+            record["boost"] = bool(np.max(boost_drive[cycle]) > BOOST_DRIVE)
         records.append(record)
     if valid_only:
         records = [record for record in records if record["valid"]]
@@ -171,6 +185,15 @@ def settle_error(records):
         raise PostError(f"missing column {SOURCE}")
     worst = max(records, key=lambda record: abs(record["settle"]))
     return worst["settle"]
+
+
+def bias_summary(records):
+    """Lowest VCMI over the cycles of the records, in V, and how many of those cycles fired the boost."""
+    if not records:
+        raise PostError("no sampling instant to read VCMI at")
+    if any("vcmi_low" not in record for record in records):
+        raise PostError(f"missing column {VCMI} or {BOOST_GATE}")
+    return min(record["vcmi_low"] for record in records), sum(record["boost"] for record in records)
 
 
 def wake_time(table, records):
@@ -254,17 +277,21 @@ def supply_at_valid(table):
 
 def print_table(records, dropped=()):
     settle = bool(records) and all("settle" in record for record in records)
+    bias = bool(records) and all("vcmi_low" in record for record in records)
     print(f"{'sample/ns':>10} {'VFB/V':>9} {'expected':>8} {'code':>5} {'valid':>5}"
-          + (f" {'settle/mV':>9}" if settle else ""))
+          + (f" {'settle/mV':>9}" if settle else "")
+          + (f" {'VCMI low/V':>10} {'boost':>5}" if bias else ""))
     for code in dropped:
         print(f"{'-':>10} {'-':>9} {'-':>8} {code['code']:5d} {int(code['valid']):5d}"
-              + (f" {'-':>9}" if settle else "")
+              + (f" {'-':>9}" if settle else "") + (f" {'-':>10} {'-':>5}" if bias else "")
               + f"  sampled before time zero, read at {code['read_ns']:.1f} ns, not judged")
     for record in records:
         flag = "" if record["code"] == record["expected"] else "  <- error"
         print(f"{record['sample_ns']:10.1f} {record['vfb']:9.5f} {record['expected']:8d} "
               f"{record['code']:5d} {int(record['valid']):5d}"
-              + (f" {record['settle'] * 1e3:9.3f}" if settle else "") + flag)
+              + (f" {record['settle'] * 1e3:9.3f}" if settle else "")
+              + (f" {record['vcmi_low']:10.4f} {'fired' if record['boost'] else '-':>5}" if bias else "")
+              + flag)
 
 
 def main(argv=None):
@@ -324,6 +351,9 @@ def main(argv=None):
         print(f"code_errors = {errors}")
         if args.bench == "convert":
             print(f"settle_error_mv = {abs(settle_error(records)) * 1e3:.3f}")
+            vcmi_low, boost_cycles = bias_summary(records)
+            print(f"vcmi_low_v = {vcmi_low:.4f}")
+            print(f"boost_cycles = {boost_cycles}")
         if args.bench == "wakeup":
             wake = wake_time(table, every)
             if wake is None:

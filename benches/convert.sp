@@ -16,9 +16,9 @@ Vpd pd_src 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(pd) v(vfb) v(vfb_src) v(xdut.p1e) v(xdut.p1eb) v(err0) v(err1) v(err2) v(err3) v(err4) v(valid) i(vmeter_bias)
-tran 1n 1.92u
-wrdata codes.txt v(clk) v(pd) v(vfb) v(vfb_src) v(xdut.p1e) v(xdut.p1eb) v(err0) v(err1) v(err2) v(err3) v(err4) v(valid) i(vmeter_bias)
+save v(clk) v(pd) v(vfb) v(vfb_src) v(xdut.p1e) v(xdut.p1eb) v(err0) v(err1) v(err2) v(err3) v(err4) v(valid) i(vmeter_bias) v(xdut.vcmi) v(xdut.xbias.bgp)
+tran 1n 2.32u
+wrdata codes.txt v(clk) v(pd) v(vfb) v(vfb_src) v(xdut.p1e) v(xdut.p1eb) v(err0) v(err1) v(err2) v(err3) v(err4) v(valid) i(vmeter_bias) v(xdut.vcmi) v(xdut.xbias.bgp)
 rusage time
 .endc
 .end

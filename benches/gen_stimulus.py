@@ -24,8 +24,16 @@ TAPS = 31
 VRN = 0.72
 
 
+# A stimulus entry is a code, whose centre VFB takes, or this name for VFB at 0 V.
+GROUND = "ground"
+
+
 def code_centre(code):
     return VREF - (code + 0.5) * LSB
+
+
+def level(entry):
+    return 0.0 if entry == GROUND else code_centre(entry)
 
 
 def converging_zigzag():
@@ -40,7 +48,15 @@ def converging_zigzag():
 def convert_codes():
     # Rest at either window end, then step to the middle, to show how far the ladder bends.
     window_ends = [15] * 6 + [0] + [-16] * 6 + [-1]
-    return [AWAKE_CODE] + converging_zigzag() + window_ends
+    # Fall, then rise into the middle of the window, where the middle taps take any VCMI lift
+    # between two sampling instants. Each starts from a still VCMI, at the awake start and after
+    # the zigzag's last small steps, where its fall pulls VCMI lowest.
+    first_fall_then_rise = [3, -14, 12, -3]
+    second_fall_then_rise = [8, -4, 15, -10]
+    # Leave the window for 0 V and come back to its middle.
+    from_ground = [GROUND, 0]
+    return ([AWAKE_CODE] + first_fall_then_rise + converging_zigzag() + second_fall_then_rise
+            + window_ends + from_ground)
 
 
 def ripple_codes():
@@ -118,13 +134,13 @@ def write_threshold_ramp(path):
 
 
 def pwl_points(codes):
-    points = [(0.0, code_centre(codes[0]))]
+    points = [(0.0, level(codes[0]))]
     for sample, (previous, code) in enumerate(zip(codes, codes[1:])):
         if code == previous:
             continue
         start = FIRST_FALL_NS + sample * PERIOD_NS + STEP_AFTER_FALL_NS
-        points.append((start, code_centre(previous)))
-        points.append((start + EDGE_NS, code_centre(code)))
+        points.append((start, level(previous)))
+        points.append((start + EDGE_NS, level(code)))
     return points
 
 

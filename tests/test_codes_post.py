@@ -277,8 +277,15 @@ def test_powerup_without_valid_or_vdd_fails(tmp_path):
     assert codes_post.main(["powerup", "--start", "zero", "--dir", str(tmp_path)]) == 1
 
 
-def awake_run(codes, start_code, vfb_offsets_mv=None, bias_ua=(108.0, 60.0)):
-    """A run that starts awake: VALID high throughout, ERR holding start_code until sample 0 is registered."""
+VCMI_REST = 1.044
+
+
+def awake_run(codes, start_code, vfb_offsets_mv=None, bias_ua=(108.0, 60.0), vcmi_dips=None, boost_gates=None):
+    """A run that starts awake: VALID high throughout, ERR holding start_code until sample 0 is registered.
+
+    vcmi_dips maps a sample to the VCMI low and boost_gates a sample to the boost gate voltage,
+    each held for 5 ns in the middle of the cycle that ends at that sample's instant.
+    """
     table = synthetic_run(centres(codes), codes, valid_from=0)
     time = table["time"]
     before_first = time < 61.5e-9
@@ -292,6 +299,13 @@ def awake_run(codes, start_code, vfb_offsets_mv=None, bias_ua=(108.0, 60.0)):
     index = np.clip(np.floor((time - 23.5e-9) / PERIOD).astype(int) + 1, 0, len(codes) - 1)
     table["v(vfb_src)"] = table["v(vfb)"] - np.array(offsets)[index] * 1e-3
     table["i(vmeter_bias)"] = np.where(time < 1e-9, bias_ua[0], bias_ua[1]) * 1e-6
+    # sample k is taken where P1E falls, at 20.8 ns plus k periods
+    table["v(xdut.vcmi)"] = np.full_like(time, VCMI_REST)
+    table["v(xdut.xbias.bgp)"] = np.full_like(time, VDD)
+    for name, events in (("v(xdut.vcmi)", vcmi_dips), ("v(xdut.xbias.bgp)", boost_gates)):
+        for sample, volts in (events or {}).items():
+            middle = 20.8e-9 + (sample - 0.5) * PERIOD
+            table[name][(time > middle - 2.5e-9) & (time < middle + 2.5e-9)] = volts
     # end the run before the sampling instant that has no code of its own
     keep = time < (len(codes) + 1) * PERIOD
     return {name: values[keep] for name, values in table.items()}
@@ -353,18 +367,6 @@ def test_settle_error_without_source_fails():
         codes_post.settle_error(codes_post.judge(table))
 
 
-def test_convert_awake_prints_its_figures(tmp_path, capsys):
-    codes = [0, -16, 15, 2]
-    write_table(tmp_path / "codes.txt", awake_run(codes, start_code=0, vfb_offsets_mv=[0.5, -2.5, 1.0, 0.2]))
-    assert codes_post.main(["convert", "--awake", "--table", "--dir", str(tmp_path)]) == 0
-    out = capsys.readouterr().out
-    assert "i_bias_start_ua = 108.00" in out
-    assert "conversions = 4" in out
-    assert "code_errors = 0" in out
-    assert "settle_error_mv = 2.500" in out
-    assert "sampled before time zero" in out
-
-
 def test_convert_awake_without_bias_meter_fails(tmp_path):
     table = awake_run([0, -16, 15, 2], start_code=0)
     del table["i(vmeter_bias)"]
@@ -377,3 +379,49 @@ def test_convert_awake_case_without_source_fails(capsys):
     assert (folder / "codes_awake_no_source.txt").is_file()
     assert codes_post.main(["convert", "--awake", "--dir", str(folder), "--file", "codes_awake_no_source.txt"]) == 1
     assert "v(vfb_src)" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("dips, lowest", [
+    ({1: 1.036, 3: 0.96}, 0.96),
+    ({1: 0.96, 3: 1.036}, 0.96),
+])
+def test_vcmi_low_by_cycle_and_lowest(dips, lowest):
+    codes = [0, -16, 15, 2]
+    records = codes_post.judge(awake_run(codes, start_code=0, vcmi_dips=dips))
+    assert [record["vcmi_low"] for record in records] == pytest.approx(
+        [dips.get(sample, VCMI_REST) for sample in range(len(codes))], abs=1e-9)
+    assert codes_post.bias_summary(records) == (pytest.approx(lowest, abs=1e-9), 0)
+
+
+def test_boost_counted_in_the_cycle_before_its_sample():
+    # A gate 1.15 V below the supply fires the boost, 0.3 V below does not.
+    codes = [0, -16, 15, 2, -3]
+    records = codes_post.judge(awake_run(codes, start_code=0, boost_gates={2: VDD - 1.15, 4: VDD - 0.3}))
+    assert [record["boost"] for record in records] == [False, False, True, False, False]
+    assert codes_post.bias_summary(records)[1] == 1
+
+
+def test_convert_awake_prints_its_figures(tmp_path, capsys):
+    codes = [0, -16, 15, 2]
+    table = awake_run(codes, start_code=0, vfb_offsets_mv=[0.5, -2.5, 1.0, 0.2],
+                      vcmi_dips={2: 1.0371}, boost_gates={2: 0.65, 3: 0.9})
+    write_table(tmp_path / "codes.txt", table)
+    assert codes_post.main(["convert", "--awake", "--table", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "i_bias_start_ua = 108.00" in out
+    assert "conversions = 4" in out
+    assert "code_errors = 0" in out
+    assert "settle_error_mv = 2.500" in out
+    assert "vcmi_low_v = 1.0371" in out
+    assert "boost_cycles = 2" in out
+    assert "sampled before time zero" in out
+    assert out.count("fired") == 2
+
+
+@pytest.mark.parametrize("column", ["v(xdut.vcmi)", "v(xdut.xbias.bgp)"])
+def test_convert_without_vcmi_or_boost_gate_fails(tmp_path, capsys, column):
+    table = awake_run([0, -16, 15, 2], start_code=0)
+    del table[column]
+    write_table(tmp_path / "codes.txt", table)
+    assert codes_post.main(["convert", "--awake", "--dir", str(tmp_path)]) == 1
+    assert column in capsys.readouterr().err
