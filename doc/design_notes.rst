@@ -229,12 +229,13 @@ VCMI took 1.2 to 1.7 us to settle after PD fell with the pfet follower
    read 1190 ns to the first VALID code within 1 LSB against 711.6 ns before, and 14 wrong codes of 14
    (signoff sim wakeup --corner ss_cold,tt, schematic, 2026-12-26). An nfet charger with its gate on VCML
    did nothing, because VCML is low until PGR is up too and the charger's body effect leaves it 0.6 V
-   short. A boost now lifts VCMI while it is more than about 20 mV below its target. A slice of the
+   short. A boost now lifts VCMI while it is below its target during the wake-up. A slice of the
    follower with its own one-unit sink trips it: while the slice is short of its unit, a pfet of 20 times
    a diode fed from two VBN units pulls VCMI up (about 80 uA at tt and 54 uA at ss_cold), and it switches
-   itself off near the target. The wakeup bench reads 551, 670, 711.6 and 510.9 ns at tt, ss_hot, ss_cold
-   and ff_cold, with 0, 3, 1 and 19 wrong codes after VALID (0, 2, 0 and 19 before the new bias), VCMI
-   settles within 2 mV in 600 to 920 ns on the startup bench, and a 100 uA, 40 ns sink on VCMI fires the
+   itself off near the target, where a hold now keeps it off (below, the VCMI boost fired during
+   conversion). The wakeup bench reads 551, 670, 711.6 and 510.9 ns at tt, ss_hot, ss_cold and ff_cold,
+   with 0, 3, 1 and 19 wrong codes after VALID (0, 2, 0 and 19 before the new bias), VCMI settles within
+   2 mV in 600 to 920 ns on the startup bench, and a 100 uA, 40 ns sink on VCMI fired the
    boost once, with 10 to 17 mV of overshoot, and never in 1.5 us of idle clocked running (signoff sim
    wakeup, startup and vcmi_load at four corners, schematic, 2026-12-26). The variants met on the way:
    a boost nfet with its gate on VDD stalled at 0.86 V at ss_cold; a pfet boost straight from an inverter
@@ -243,6 +244,36 @@ VCMI took 1.2 to 1.7 us to settle after PD fell with the pfet follower
    chattered and held VCMI 25 to 40 mV high; a doubled follower copy settled faster but moved VCMI down
    10 mV for 27 uA more. VCMI's last millivolts still follow the core's slow settling, 7.6 mV of PG
    between 320 and 800 ns at ss_cold, which is what keeps it from settling to 0.5 mV within 400 ns.
+
+The VCMI boost fired during conversion and lifted every tap, at tt
+   The boost's slice trips about 7 mV below VCMI's rest of 1.044 V at tt, and a VFB fall of 95 mV or
+   more pulls VCMI that far at the next P1E. The boost then fired in the compare phase and lifted VCMI
+   by about 15 mV, and the next P1E carried the lift into every tap through the replica capacitors.
+   After the codes 3, -14, 12 and -3, taps 12 to 20 stood 3.0 to 3.2 mV high at the last sampling
+   instant, against 2.5 mV of room at a code centre (tap probe of the analog blocks, scratch deck at tt,
+   schematic), and the convert deck read -2 for -3, with the boost firing in 4 of its 57 judged cycles
+   (signoff sim convert at tt, schematic, 2026-12-27, on the design before the change). The old function
+   stimulus missed it because its large rises all land at the top of the window, where taps 28 to 31
+   sit beside VRP and move little.
+
+   An inverter on BG and two nfets in series, MN67 on its output and MN68 on BIASOK, now hold BG low
+   from its first fall with BIASOK high until BIASOK falls again, in power-down or below the supply
+   trip, so the boost acts only while the converter wakes. The same probe reads taps 12 to 20 at +0.53
+   to +0.68 mV, and the convert deck at tt fires the boost in none of its cycles and reads both
+   sequences right. The wake-up is unchanged: the hold sets at 359 ns at tt and 549 ns at ss_cold, where
+   the boost stopped by itself before, and the wakeup deck reads 551 and 711.6 ns with 0 and 1 wrong
+   codes, as before (scratch copy of the wakeup deck with the bias nodes saved, tt and ss_cold,
+   schematic, 2026-12-27). A 100 uA, 40 ns sink on VCMI no longer fires it: VCMI dips by 189 to 225 mV
+   and comes back within 0.5 mV in 680 to 880 ns on the follower alone, with 0.03 to 0.45 mV of
+   overshoot (make vcmi-load, schematic, 2026-12-27). That is about twice the charge that the array
+   draws when VFB falls from the window to 0 V.
+
+   The offset bench's samples read afresh with the four new devices in the netlist. With MN68's gate
+   tied to VSS, so that the hold never acts, the 30 samples at tt read -4.12 to +5.02 mV (mean and
+   3 sigma, signoff sim offset, schematic, 2026-12-27) against -4.30 to +4.25 mV on the design before,
+   with each of the first five samples different, and with the hold they read -4.44 to +5.29 mV
+   (clean-clone .ci/run at 2e33fc7). The hold itself moved 2 of those 5 samples by 0.75 mV, the step of
+   the bench's staircase.
 
 Comparator
 ----------
@@ -592,6 +623,33 @@ Thresholds 2 mV low at ff_cold, from the release of the top-plate reset
    1 kohm without the shared pin, so its mean now measures the bench as much as the array. The tap error
    is not met: 0.24 to 1.29 mV, worst at tap 31 at ss_hot, where the ladder's end already read 0.97 mV
    before, a static error of the ladder that the comparator cannot remove.
+
+A return from VFB at 0 V read one code low, at tt
+   With the boost held, the convert deck's return from 0 V to the code 0 centre reads -1 at tt (signoff
+   sim convert, schematic, 2026-12-27). The tap probe with comparators 15 and 16 saved (scratch deck at
+   tt, schematic) shows why. During the 0 V sample each signal top plate rises to about VCMI + 0.8 V in
+   P2, and the next P1E brings the 31 of them back to VCMI, which pulls the VFB pin through the closed
+   input switches down to 0.44 V. The pin recovers through its 1 kohm source with a time constant of
+   about 3 ns, and while it moves it drags each signal top plate through its reset switch. At VCMI that
+   switch is the minimum-width pfet alone, about 28 kohm as read from the drag and the pin's slope,
+   because the nfet's source sits near 1.07 V. The preamplifier therefore sees 60 mV falling to 8 mV
+   over the first 9 ns of the 14 ns of P1E. Its output is still 54 mV from its rest when P1E falls, the
+   offset storage keeps that, and the output goes on settling in P2 by about 35 mV, some 7.6 mV at the
+   input through the preamplifier's gain of 4.6. Comparator 16, with +3.9 mV on its plates against its
+   tap, then decides high. The replica's bottom plate stays on its tap, so nothing on that side cancels
+   the drag. The charge is 31 CS times the rise, so a rise across the whole window brings a fifth of it.
+
+   Two changes aimed at it were tried and not kept. Reset pfets three times wider (W = 1.26 um, equal
+   dummies) left comparator 16 wrong on the probe and left taps 15 and 16 4.0 mV high at the end of a
+   rest at the top of the window, against 2.5 mV. The longer equalizer pulse (its four delay devices at L = 4 um), which holds the outputs
+   together and the top plates on their boost pair for longer, read the return right and every code at
+   tt, and took the memory row to 0.005, 0.19, 0.85 and 0.010 mV at tt, ss_hot, ss_cold and ff_cold
+   (signoff sim memory, schematic, 2026-12-27), but the convert deck read 21 wrong codes at ss_hot and 15
+   at ss_cold against 10 and 6 without it (signoff sim convert, schematic, 2026-12-27), as it did on the
+   earlier design (below, a longer equalizer pulse for the lag at the slow corners). Left to try are a
+   stronger reset for the first part of P1E from a pulse of its own, which frees the preamplifier's
+   outputs well before P1E falls, and the precharge of the signal bottom plate (design review, H7), which
+   takes the return's charge off the pin.
 
 The threshold bench read taps that were still moving
    Tap 16 at ff_cold still moved 40 to 60 uV a cycle at 140 ns after the operating point. The bench reads
@@ -998,7 +1056,10 @@ CI over 45 minutes by its CPU time alone
    the rows, and the power-up rows came after the threshold rows, so the two power-up decks started at
    2385 s, alone on the machine for their last 1100 s. They now come first among the project's rows:
    in the clean-clone .ci/run at 19b80ed they started at about 1850 s, and the run took 3369 s with
-   23527 s of analysis (schematic, 2026-12-26), still over 45 minutes.
+   23527 s of analysis (schematic, 2026-12-26), still over 45 minutes. The convert stimulus with the
+   fall-then-rise sequences and the return from 0 V is 2.32 us long instead of 1.92 us, and the
+   clean-clone .ci/run at 2e33fc7 spent 5868 s on the four convert decks against 4946 s, 23034 s in all,
+   and took 3239 s (schematic, 2026-12-27).
    Cutting the CPU time itself is open: the clock generator's nfets at L = 0.18 um cut about a fifth of
    the ff_cold decks' time (CI still over 45 minutes at b9bb4ef, below) but moved the ff_cold
    thresholds when they sat half an LSB off, which the threshold row now holds within 0.5 mV, so that

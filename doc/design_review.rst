@@ -4,9 +4,10 @@ Design review
 The plan's design review lists the cases O1 to O5, L1 to L5 and B1 to B4, and a second reading of the plan
 added the cases R1 to R5. The review of the first circuit found F1 to F10, and a second reading of
 their fixes G1 to G11. The review of the second landing found H1 to H7, and a reading of its fixes J1 to
-J5. This table keeps each case as it holds for hemwin, its severity, the fix taken
-into the design, and the test or run that covers it with where it stands. Figures name their run and
-come from schematic simulations. A case that is still open is also listed in ``signoff/pending``.
+J5. A whole-circuit run with other input sequences found K1. This table keeps each case as it holds for
+hemwin, its severity, the fix taken into the design, and the test or run that covers it with where it
+stands. Figures name their run and come from schematic simulations. A case that is still open is also
+listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +157,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - With VCMI and VCML ideal, a supply edge at the sampling instant still moved Vtap - VFB by 1.4 mV through the input switches' pfet wells and gates.
      - moderate
      - Wells of the input switches and the drivers of their phases on a filtered supply.
-     - Wells built inside the macro with no new pin: the n-wells of the four input and tap switches sit on VWELL, a low-pass of the array supply (about 400 kohm of res_high_po and 0.98 pF of MIM, 0.4 us). The phase drivers stay on VDD: a filter that feeds their 20 uA needs about 1.6 nF (design notes, the supply edge reached the pin and the taps through the switches' wells). The ripple deck reads 0 wrong codes at tt, 7 at ss_hot, 6 at ss_cold and 2 at ff_cold with them, against 13 at tt before (signoff sim ripple, schematic, 2026-12-26).
+     - Wells built inside the macro with no new pin: the n-wells of the four input and tap switches sit on VWELL, a low-pass of the array supply (about 400 kohm of res_high_po and 0.98 pF of MIM, 0.4 us). The phase drivers stay on VDD: a filter that feeds their 20 uA needs about 1.6 nF (design notes, the supply edge reached the pin and the taps through the switches' wells). The ripple deck reads 0 wrong codes at tt, 7 at ss_hot, 6 at ss_cold and 2 at ff_cold with them, against 13 at tt before (signoff sim ripple, schematic, 2026-12-26), and 0, 6, 5 and 0 with the boost hold as well (clean-clone CI run at 2e33fc7).
    * - F5
      - The offset and regen benches measured from 100 to 110 ns while the bias takes up to 317 ns to start at ss_hot.
      - moderate
@@ -248,9 +249,9 @@ come from schematic simulations. A case that is still open is also listed in ``s
        after a falling edge at tt).
      - serious
      - VCMI from a pfet_01v8_lvt source follower with its gate referred to VSS, fed by cascoded copies;
-       VCML from a flipped follower; a self-terminating boost for the wake-up.
+       VCML from a flipped follower; a boost for the wake-up alone.
      - Project rows vcmi_step_peak, vcmi_step_settled and vcmi_step_recovery (at most 2, 1 and 0.2 mV)
-       run in CI at every corner and are open: peak 4.29 to 5.20 mV, settled 1.99 to 2.40 mV and recovery 0.84 to 1.11 mV, worst at ss_hot (signoff run at 0fdc086, schematic, 2026-12-26). The square wave now moves VCMI by
+       run in CI at every corner and are open: peak 4.29 to 5.20 mV, settled 1.99 to 2.40 mV and recovery 0.84 to 1.10 mV, worst at ss_hot (clean-clone CI run at 2e33fc7, schematic, 2026-12-27). The square wave now moves VCMI by
        2.1 to 2.4 mV against 14 to 26 mV (make decompose, schematic, 2026-12-26). The core current still
        moves 0.9 % per 100 mV (design notes).
    * - H2
@@ -261,14 +262,14 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - A weak replica P1 gate, so that both bottom plates float alike through the edge, minimum-width
        reset pfets with equal dummies, and a reset boost pair on the EQ pulse.
      - Project row threshold_offset (at most 0.5 mV at taps 1, 16 and 31, no mismatch) runs in CI at
-       every corner: met, 0.005 to 0.42 mV at the 12 points, worst at ss_hot tap 31 (signoff run at 0fdc086, schematic, 2026-12-26), against 2.20 mV at ff_cold before (design notes).
+       every corner: met, 0.005 to 0.42 mV at the 12 points, worst at ss_hot tap 31 (clean-clone CI run at 2e33fc7, schematic, 2026-12-27), against 2.20 mV at ff_cold before (design notes).
    * - H3
      - A supply edge that crosses the release moves the pin by about 2.4 mV before the sample is taken.
      - serious
      - The input switches' wells and phase drivers on a filtered node inside the macro.
      - Wells built (F4); phase drivers not built. With the filtered wells the pin's kick when an edge
        crosses the release reads 1.9 mV at tt against 3.0 mV, and 1.0 to 2.4 mV over the corners against
-       1.7 to 4.0 mV (make decompose, schematic, 2026-12-26). The ripple deck reads 0 wrong codes at tt, 7 at ss_hot, 6 at ss_cold and 2 at ff_cold with them, against 13 at tt before (signoff sim ripple, schematic, 2026-12-26).
+       1.7 to 4.0 mV (make decompose, schematic, 2026-12-26). The ripple deck reads 0 wrong codes at tt, 7 at ss_hot, 6 at ss_cold and 2 at ff_cold with them, against 13 at tt before (signoff sim ripple, schematic, 2026-12-26), and 0, 6, 5 and 0 with the boost hold as well (clean-clone CI run at 2e33fc7).
    * - H4
      - The bottom-plate switches hand their channel charge to the tap every cycle, with a sign and size
        that follow VDD.
@@ -276,7 +277,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - The charge traced, and the static tap error held by a row.
      - Traced: +0.059 fC per cycle at 1.7 V and +0.133 fC at 1.9 V into comparator 16, and tap 16 moves
        -0.59 mV for +0.2 V (scratch deck at tt, design notes). Project row tap_error (at most 0.5 mV)
-       runs in CI at every corner and is open: 0.20 to 1.26 mV, 4 of 12 points over (signoff run at 0fdc086, schematic, 2026-12-26), worst at the ladder's ends at the ss
+       runs in CI at every corner and is open: 0.20 to 1.26 mV, 4 of 12 points over (clean-clone CI run at 2e33fc7, schematic, 2026-12-27), worst at the ladder's ends at the ss
        corners, where the ladder alone already sat 0.7 to 1.0 mV off.
    * - H5
      - Whole-circuit variant runs gave a count and no cause.
@@ -295,7 +296,7 @@ come from schematic simulations. A case that is still open is also listed in ``s
        follows VFB.
      - serious
      - Precharge of the signal bottom plate from a follower of the middle tap.
-     - Not built. Open with the function rows: function 0, 6, 2 and 3 wrong codes at tt, ss_hot, ss_cold and ff_cold, ripple 0, 7, 6 and 2, wakeup_codes 0, 4, 1 and 0, powerup_from_zero 6 and powerup_from_full 4 at ss_cold (signoff run at 0fdc086, schematic, 2026-12-26).
+     - Not built. Open with the function rows: function 1, 10, 6 and 0 wrong codes at tt, ss_hot, ss_cold and ff_cold, ripple 0, 6, 5 and 0, wakeup_codes 0, 4, 1 and 0, powerup_from_zero 6 and powerup_from_full 5 at ss_cold (clean-clone CI run at 2e33fc7, schematic, 2026-12-27).
    * - J1
      - A pin capacitor large enough to hide the release shift makes the sample lag a moving pin by 0.8 to
        1.5 mV.
@@ -312,12 +313,12 @@ come from schematic simulations. A case that is still open is also listed in ``s
        error to +1.30 to +2.20 mV after a rising edge and -0.38 to +0.95 mV after a falling one, against
        +0.80 mV quiet, where the landed design read +1.71 to +2.92 and -1.07 to +1.51 mV (make
        decompose-sweep, schematic, 2026-12-26). It still moves by more than 0.5 mV: VCMI moves 2.2 mV at tt
-       under the square wave, and the phases still carry the step. The ripple deck reads 0 wrong codes at tt, 7 at ss_hot, 6 at ss_cold and 2 at ff_cold with them, against 13 at tt before (signoff sim ripple, schematic, 2026-12-26).
+       under the square wave, and the phases still carry the step. The ripple deck reads 0 wrong codes at tt, 7 at ss_hot, 6 at ss_cold and 2 at ff_cold with them, against 13 at tt before (signoff sim ripple, schematic, 2026-12-26), and 0, 6, 5 and 0 with the boost hold as well (clean-clone CI run at 2e33fc7).
    * - J3
      - VCMI used nfet_03v3_nvt, a 3.3 V device, and a 4 mS driver would break the power row.
      - serious
-     - VCMI and VCML from 1.8 V devices, the boost only while VCMI is far below its target.
-     - Done: no 3.3 V device is left. The power row holds at 1.427 mW at tt (signoff run at 0fdc086, schematic, 2026-12-26) with the split by block in the
+     - VCMI and VCML from 1.8 V devices, the boost only during the wake-up.
+     - Done: no 3.3 V device is left. The power row holds at 1.427 mW at tt (clean-clone CI run at 2e33fc7, schematic, 2026-12-27) with the split by block in the
        README.
    * - J4
      - A bench that models the pin with a capacitor through 1 kohm measures the bench.
@@ -331,3 +332,8 @@ come from schematic simulations. A case that is still open is also listed in ``s
      - moderate
      - The datasheet states that VFB needs a buffer or a filter capacitor.
      - Open: the datasheet is not written yet (``signoff/pending``).
+   * - K1
+     - The VCMI wake-up boost fired after large VFB falls, lifting the middle taps 3 mV.
+     - serious
+     - Boost held off after its first stop until BIASOK falls.
+     - Convert deck: sequences right at tt (CI run at 2e33fc7); function_typical open.

@@ -19,39 +19,41 @@ supply steps arrive as common mode, and auto-zeroes its preamplifier by output o
 
 ## Results
 
-hemwin converts at every corner with every block drawn as transistors. At typical every code of the
-function and ripple benches is right, but codes after large steps are still wrong at the slow corners and
-after full-scale jumps at ff_cold, VCMI still follows a supply step by about 2 mV, and the comparator's
-offset and memory are open, so sign-off ends in SIGNOFF OPEN with those rows listed in
-`signoff/pending`. Every figure holds with VFB, VRP and VRN each driven through 1 kohm or less, so a
-feedback divider needs a buffer. Every figure below comes from the schematic (no layout is drawn yet), from
-`signoff run signoff/hemwin.toml -j 8` at commit 0fdc086 (2026-12-26); the worst corner is named. That
-run took 3574 s of wall time on 8 cores; its decks' analysis time alone, about 21800 s, is more than
-45 minutes on 8 cores (design notes, CI over 45 minutes by its CPU time alone).
+hemwin converts at every corner with every block drawn as transistors. At typical the function fails
+after a fall followed by a rise into the middle of the window: the function bench reads one wrong code,
+where VFB comes back from 0 V to the code 0 centre. Every code of the ripple bench is right at typical
+and ff_cold, but codes after large steps are still wrong at the slow corners, VCMI still follows a supply
+step by about 2 mV, and the comparator's offset and memory are open, so sign-off ends in SIGNOFF OPEN
+with those rows listed in `signoff/pending`. Every figure holds with VFB, VRP and VRN each driven through
+1 kohm or less, so a feedback divider needs a buffer. Every figure below comes from the schematic (no
+layout is drawn yet), from the clean-clone `.ci/run` at commit 2e33fc7 (2026-12-27), which runs
+`signoff run signoff/hemwin.toml -j 8`; the worst corner is named. That run took 3239 s of wall time on
+8 cores; its decks' analysis time alone, 23034 s, is more than 45 minutes on 8 cores (design notes, CI
+over 45 minutes by its CPU time alone).
 
 | row | limit | figure | corner | netlist | status |
 |---|---|---|---|---|---|
-| offset, mean and 3 sigma over 30 samples | within 3.0 mV | -9.53 to +8.29 mV at ss_hot (-4.30 to +4.25 at tt, -5.55 to +4.88 at ss_cold, -3.71 to +4.91 at ff_cold) | every corner | schematic | open |
+| offset, mean and 3 sigma over 30 samples | within 3.0 mV | -8.59 to +10.11 mV at ss_hot (-4.44 to +5.29 at tt, -5.17 to +5.41 at ss_cold, -5.14 to +5.89 at ff_cold) | every corner | schematic | open |
 | tau_r | at most 150 ps | 71.0 ps | ss_cold (51.1 to 71.0) | schematic | met |
-| function_typical, wrong codes | 0 | 0 | tt | schematic | met |
-| function, wrong codes | 0 | 6 | ss_hot (0 at tt, 2 at ss_cold, 3 at ff_cold) | schematic | open |
-| function_conversions | at least 32 | 47 | every corner | schematic | met |
-| ripple, wrong codes | 0 | 7 | ss_hot (0 at tt, 6 at ss_cold, 2 at ff_cold) | schematic | open |
+| function_typical, wrong codes | 0 | 1 | tt | schematic | open |
+| function, wrong codes | 0 | 10 | ss_hot (1 at tt, 6 at ss_cold, 0 at ff_cold) | schematic | open |
+| function_conversions | at least 32 | 57 | every corner | schematic | met |
+| ripple, wrong codes | 0 | 6 | ss_hot (0 at tt and ff_cold, 5 at ss_cold) | schematic | open |
 | ripple_conversions | at least 50 | 50 | every corner | schematic | met |
 | wakeup | at most 1000 ns | 711.6 ns | ss_cold | schematic | met |
 | bias_startup | at most 1000 ns | 326.6 ns | ss_cold | schematic | met |
-| pd_current, 85 C | at most 2 uA | 0.75 uA | ff, 1.98 V | schematic | met (stretch 0.5 uA missed) |
+| pd_current, 85 C | at most 2 uA | 0.74 uA | ff, 1.98 V | schematic | met (stretch 0.5 uA missed) |
 | power | at most 1.5 mW | 1.427 mW | tt | schematic | met |
 | model_agreement, logic rows | | not built | | | open |
 | preamp_gain (project row, review F1) | at least 4 | 4.61 | ss_cold (4.61 to 5.88) | schematic | met |
-| comparator_memory (project row, review F2) | at most 0.25 mV | 0.91 mV | ss_cold (0.22 at tt, 0.31 at ss_hot, 0.24 at ff_cold) | schematic | open |
+| comparator_memory (project row, review F2) | at most 0.25 mV | 0.91 mV | ss_cold (0.22 at tt, 0.32 at ss_hot, 0.24 at ff_cold) | schematic | open |
 | vcmi_step_peak (project row, review H1) | at most 2 mV | 5.20 mV | ss_hot (4.29 to 5.20) | schematic | open |
 | vcmi_step_settled (project row, review H1) | at most 1 mV | 2.40 mV | ss_hot (1.99 to 2.40) | schematic | open |
-| vcmi_step_recovery (project row, review H1) | at most 0.2 mV | 1.11 mV | ss_hot (0.84 to 1.11) | schematic | open |
+| vcmi_step_recovery (project row, review H1) | at most 0.2 mV | 1.10 mV | ss_hot (0.84 to 1.10) | schematic | open |
 | threshold_offset, taps 1, 16 and 31 (project row, review H2) | at most 0.5 mV | 0.42 mV | ss_hot, tap 31 (0.005 to 0.42) | schematic | met |
 | tap_error, taps 1, 16 and 31 (project row, review H4) | at most 0.5 mV | 1.26 mV | ss_hot, tap 31 (0.20 to 1.26, 4 of 12 points over) | schematic | open |
 | wakeup_codes (project row, review L4) | 0 | 4 | ss_hot (0 at tt and ff_cold, 1 at ss_cold) | schematic | open |
-| powerup_from_zero, powerup_from_full (project rows, review L2 and R1) | 0 | 6 and 4, VALID at 1.564 V | ss_cold | schematic | open |
+| powerup_from_zero, powerup_from_full (project rows, review L2 and R1) | 0 | 6 and 5, VALID at 1.564 V | ss_cold | schematic | open |
 | powerup_conversions (project row) | at least 15 | 20 | ss_cold | schematic | met |
 
 No 3.3 V or 5 V device is left in the design: VCMI and VCML come from 1.8 V followers referred to VSS.
@@ -59,12 +61,12 @@ The power bench splits the active supply current at tt by block (the same run):
 
 | block | current |
 |---|---|
-| clock generator | 168.9 uA |
+| clock generator | 168.7 uA |
 | bias | 102.4 uA |
-| comparator array | 515.6 uA |
-| logic | 6.1 uA |
+| comparator array | 515.7 uA |
+| logic | 6.0 uA |
 | VRP and VRN | 3.5 and 3.4 uA |
-| VDD in all | 792.9 uA, 1.427 mW |
+| VDD in all | 792.8 uA, 1.427 mW |
 
 ## Use
 
@@ -80,8 +82,9 @@ make convert
 ```
 
 It prints every code with the VFB that was sampled, how far the VFB pin was from its source at that
-instant, and the sign-off figures, whatever the verdict. The run starts awake from the operating point,
-so the code registered before the first sampling instant is listed but not judged.
+instant, the lowest VCMI in the cycle before it and whether the VCMI wake-up boost fired in that cycle,
+and the sign-off figures, whatever the verdict. The run starts awake from the operating point, so the
+code registered before the first sampling instant is listed but not judged.
 
 Run the tests of the project's own scripts:
 
