@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan's design review lists the cases O1 to O5, L1 to L5 and B1 to B4, and a second reading of the plan
-added the cases R1 to R5. The review of the first circuit found F1 to F10, and a second reading of
-their fixes G1 to G11. The review of the second landing found H1 to H7, and a reading of its fixes J1 to
-J5. A whole-circuit run with other input sequences found K1. This table keeps each case as it holds for
+added the cases R1 to R5. The review of the first circuit found F1 to F10, and a second reading of their
+fixes G1 to G11. The review of the second landing found H1 to H7, and a reading of its fixes J1 to J5.
+Whole-circuit runs with other input sequences found K1 and K2. This table keeps each case as it holds for
 hemwin, its severity, the fix taken into the design, and the test or run that covers it with where it
 stands. Figures name their run and come from schematic simulations. A case that is still open is also
 listed in ``signoff/pending``.
@@ -337,3 +337,8 @@ listed in ``signoff/pending``.
      - serious
      - Boost held off after its first stop until BIASOK falls.
      - Convert deck: sequences right at tt (CI run at 2e33fc7); function_typical open.
+   * - K2
+     - After VFB returns into the window from 0 V or 1.2 V, the first code can be one code off at tt.
+     - moderate
+     - None; the README states it.
+     - Open with function_typical.

@@ -19,17 +19,19 @@ supply steps arrive as common mode, and auto-zeroes its preamplifier by output o
 
 ## Results
 
-hemwin converts at every corner with every block drawn as transistors. At typical the function fails
-after a fall followed by a rise into the middle of the window: the function bench reads one wrong code,
-where VFB comes back from 0 V to the code 0 centre. Every code of the ripple bench is right at typical
-and ff_cold, but codes after large steps are still wrong at the slow corners, VCMI still follows a supply
-step by about 2 mV, and the comparator's offset and memory are open, so sign-off ends in SIGNOFF OPEN
-with those rows listed in `signoff/pending`. Every figure holds with VFB, VRP and VRN each driven through
-1 kohm or less, so a feedback divider needs a buffer. Every figure below comes from the schematic (no
-layout is drawn yet), from the clean-clone `.ci/run` at commit 2e33fc7 (2026-12-27), which runs
-`signoff run signoff/hemwin.toml -j 8`; the worst corner is named. That run took 3239 s of wall time on
-8 cores; its decks' analysis time alone, 23034 s, is more than 45 minutes on 8 cores (design notes, CI
-over 45 minutes by its CPU time alone).
+hemwin converts at every corner with every block drawn as transistors. At typical every code of the
+function bench is right except the first one after VFB comes back into the window from far outside it,
+which can be one code off: the bench reads one wrong code where VFB returns from 0 V to the code 0
+centre, and a return from 1.2 V fails in the same way (a whole-circuit step run at tt, schematic, that
+is not one of the sign-off benches; `signoff/pending`, function_typical). Every code of the ripple bench
+is right at typical and ff_cold, but codes after large steps are still wrong at the slow corners, VCMI
+still follows a supply step by about 2 mV, and the comparator's offset and memory are open, so sign-off
+ends in SIGNOFF OPEN with those rows listed in `signoff/pending`. Every figure holds with VFB, VRP and
+VRN each driven through 1 kohm or less, so a feedback divider needs a buffer. Every figure below comes
+from the schematic (no layout is drawn yet), from the clean-clone `.ci/run` at commit 2e33fc7
+(2026-12-27), which runs `signoff run signoff/hemwin.toml -j 8`; the worst corner is named. That run
+took 3239 s of wall time on 8 cores; its decks' analysis time alone, 23034 s, is more than 45 minutes on
+8 cores (design notes, CI over 45 minutes by its CPU time alone).
 
 | row | limit | figure | corner | netlist | status |
 |---|---|---|---|---|---|
