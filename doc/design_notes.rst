@@ -1065,6 +1065,16 @@ CI over 45 minutes by its CPU time alone
    thresholds when they sat half an LSB off, which the threshold row now holds within 0.5 mV, so that
    change can be tried again; the threshold and vcmi_step benches hold their time steps to 0.1 ns and
    50 ps.
+   On a host about half as fast, the clean-clone .ci/run at 8dd4801 (documents only on top of 0451fae,
+   2026-12-27) spent 37389 s of analysis on the decks that finished, against 19457 s for every deck at
+   0451fae; the convert decks at tt, ss_hot and ss_cold took 5387 s, the one at ff_cold ran past its
+   60-minute time-out, so the function rows gave no value and the run ended in SIGNOFF FAIL after
+   5658 s, and ripple at ff_cold finished in 3540 s. The ff_cold decks are slow in Newton's method, not in
+   time steps: the first 200 ns of the convert deck took 9179 transient iterations on 1116 time points
+   at ff_cold, 4233 on 879 at tt and 4960 on 1001 at ss_cold (signoff sim, schematic, a scratch copy of
+   the deck with rusage all). The convert and ripple benches now have 90 minutes; a CI run on such a
+   host would take about 95 minutes, under the 120 minutes at which a submission does not land, and still
+   over 45.
 
 The ripple phase sweep judged a converter that was still waking
    The sweep deck started from the operating point with PD low but without the awake state that the
